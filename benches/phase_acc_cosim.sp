@@ -1,0 +1,89 @@
+phase_acc cosim bench
+
+.param fref=187.89k
+.param lag=90
+.param window=8
+.param tref={1/fref}
+.param tclk={1/64e6}
+.param tstop={10*tref + 200n}
+.csparam tstop={tstop}
+.csparam lag={lag}
+
+* clock, reset and start
+vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
+rclk clk_src clk_a 50
+vrst rst_src 0 pwl(0 0 100n 0 105n {vddd})
+rrst rst_src rst_a 1k
+vstart start_src 0 pwl(0 0 {1.5*tref} 0 {1.5*tref + 5n} {vddd} {1.5*tref + 300n} {vddd} {1.5*tref + 305n} 0)
+rstart start_src start_a 1k
+
+* comparator outputs, the signal lags by lag degrees
+vref ref_src 0 pulse(0 {vddd} 0 5n 5n {tref/2 - 5n} {tref})
+rref ref_src ref_a 1k
+vsig sig_src 0 pulse(0 {vddd} {lag/360*tref} 5n 5n {tref/2 - 5n} {tref})
+rsig sig_src sig_a 1k
+
+* window setting
+vw7 w7_a 0 {vddd*(floor(window/128) - 2*floor(window/256))}
+vw6 w6_a 0 {vddd*(floor(window/64) - 2*floor(window/128))}
+vw5 w5_a 0 {vddd*(floor(window/32) - 2*floor(window/64))}
+vw4 w4_a 0 {vddd*(floor(window/16) - 2*floor(window/32))}
+vw3 w3_a 0 {vddd*(floor(window/8) - 2*floor(window/16))}
+vw2 w2_a 0 {vddd*(floor(window/4) - 2*floor(window/8))}
+vw1 w1_a 0 {vddd*(floor(window/2) - 2*floor(window/4))}
+vw0 w0_a 0 {vddd*(floor(window/1) - 2*floor(window/2))}
+
+abridge [clk_a rst_a start_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a ref_a sig_a]
++ [clk rst_n start w7 w6 w5 w4 w3 w2 w1 w0 cmp_ref cmp_sig] logic_in
+.model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
+
+* logic, inputs and outputs in port order with vectors msb first
+adut [clk rst_n start w7 w6 w5 w4 w3 w2 w1 w0 cmp_ref cmp_sig]
++ [busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
++ p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++ q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
++ q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] phase_acc_logic
+.model phase_acc_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_acc.vvp"] delay=10p
+
+* counts read back as numbers
+aread [busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
++ p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
++ q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
++ q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [busy_v done_v error_v pv23 pv22 pv21 pv20 pv19 pv18 pv17 pv16 pv15 pv14 pv13 pv12
++ pv11 pv10 pv9 pv8 pv7 pv6 pv5 pv4 pv3 pv2 pv1 pv0
++ qv23 qv22 qv21 qv20 qv19 qv18 qv17 qv16 qv15 qv14 qv13 qv12
++ qv11 qv10 qv9 qv8 qv7 qv6 qv5 qv4 qv3 qv2 qv1 qv0] logic_out
+.model logic_out dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+bphase phase_n 0 v =
++ 1*v(pv0) + 2*v(pv1) + 4*v(pv2) + 8*v(pv3) + 16*v(pv4) + 32*v(pv5) + 64*v(pv6) + 128*v(pv7) +
++ 256*v(pv8) + 512*v(pv9) + 1024*v(pv10) + 2048*v(pv11) + 4096*v(pv12) + 8192*v(pv13) +
++ 16384*v(pv14) + 32768*v(pv15) + 65536*v(pv16) + 131072*v(pv17) + 262144*v(pv18) +
++ 524288*v(pv19) + 1048576*v(pv20) + 2097152*v(pv21) + 4194304*v(pv22) + 8388608*v(pv23)
+bperiod period_n 0 v =
++ 1*v(qv0) + 2*v(qv1) + 4*v(qv2) + 8*v(qv3) + 16*v(qv4) + 32*v(qv5) + 64*v(qv6) + 128*v(qv7) +
++ 256*v(qv8) + 512*v(qv9) + 1024*v(qv10) + 2048*v(qv11) + 4096*v(qv12) + 8192*v(qv13) +
++ 16384*v(qv14) + 32768*v(qv15) + 65536*v(qv16) + 131072*v(qv17) + 262144*v(qv18) +
++ 524288*v(qv19) + 1048576*v(qv20) + 2097152*v(qv21) + 4194304*v(qv22) + 8388608*v(qv23)
+
+.save v(phase_n) v(period_n) v(error_v) v(done_v)
+
+.control
+set num_threads=1
+tran 10n $&tstop
+let last = length(time) - 1
+let phase_count = v(phase_n)[last]
+let period_count = v(period_n)[last]
+let error_flag = v(error_v)[last]
+let done_flag = v(done_v)[last]
+let phase_deg = 180*phase_count/period_count
+let lag_error_deg = phase_deg - lag
+echo "phase_deg = $&phase_deg"
+echo "lag_error_deg = $&lag_error_deg"
+echo "period_count = $&period_count"
+echo "phase_count = $&phase_count"
+echo "error_flag = $&error_flag"
+echo "done_flag = $&done_flag"
+.endc
+
+.end
