@@ -1,7 +1,8 @@
 comparator delay against input common mode
+.include ../spice/fref.spice
 .include ../build/netlist/comparator.spice
 
-.param cm=1.1 amp=8m offset=0 freq=187.9k
+.param cm=1.1 amp=8m offset=0 freq={fref}
 .csparam vddc={vdd}
 .csparam vdddc={vddd}
 .csparam freqc={freq}

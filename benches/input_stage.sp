@@ -2,7 +2,7 @@ input stage with the core as load, sine running
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/allpass_core.spice
 
-.param fref=187.9k
+.include ../spice/fref.spice
 
 vdd vdd 0 {vdd}
 vcore vddcore 0 {vdd}
@@ -35,7 +35,7 @@ bvt vt 0 v=8.617333e-5*(temper+273.15)
 
 .control
 set num_threads=1
-let period = 1/187.9e3
+let period = 1/fref
 
 * level and swing from the sine's 5th and 6th periods
 tran 5n 32u 0 20n
@@ -149,7 +149,9 @@ let late_offset_pct = 100*dmean6/peak
 echo "late_offset_pct = $&late_offset_pct"
 
 * harmonics of the reference through the low-pass and coupling
-ac lin 7 187.9k 1315.3k
+let f_lo = fref
+let f_hi = 7 * fref
+ac lin 7 $&f_lo $&f_hi
 let h = mag(v(outp) - v(outn))
 let g3 = db(h[2]/h[0])
 let g5 = db(h[4]/h[0])

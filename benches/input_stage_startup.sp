@@ -2,7 +2,7 @@ input stage start-up and reference level steps
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/allpass_core.spice
 
-.param fref=187.9k
+.include ../spice/fref.spice
 .param ramp=1u vstart=0 tdrop=1 tlift=1
 
 vdd vdd 0 pwl(0 {vstart*vdd} {ramp} {vdd})

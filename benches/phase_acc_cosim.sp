@@ -1,6 +1,6 @@
 phase_acc cosim bench
 
-.param fref=187.89k
+.include ../spice/fref.spice
 .param lag=90
 .param window=8
 .param tref={1/fref}

@@ -22,3 +22,12 @@ Window opening late after chatter
 ---------------------------------
 
 phase_acc first copied the raw synchronised comparator level while idle and deglitched it only while busy. Arming during chatter then opened the window 19 clocks late, which the Icarus testbench reported as a wrong period count. The levels are now deglitched at all times.
+
+Input-pair clamps during a reference level step
+-----------------------------------------------
+
+The first clamps were emitter followers with their bases on the base-bias node and their collectors on the level-shift node. When the reference's DC level fell from 1.65 V to 0 V in 100 ns, the coupling capacitors pulled the bases one VBE below their bias and the input pair and clamps reached 1.59 V collector-emitter at tt (startup bench). Three changes were tried in turn:
+
+1. The clamp bases were moved to a tap 0.25 V above the base-bias node. The clamp current then flowed through the 258 kohm level-shift resistor, pulled the core's input common mode down and put 1.59 V across Q1 and Q2.
+2. The clamp collectors were moved to the stiff diode node above that resistor. The clamp bias tap then lagged the 1 us supply ramp, and the clamps reached 1.80 V at the end of the ramp.
+3. The tap's capacitor was connected to the diode node instead of the level-shift node, so the tap follows the ramp and holds while the clamps conduct. The startup bench then gives 1.37 V at tt, with the input pair at 0.93 V and the clamps at 1.30 V in the step.

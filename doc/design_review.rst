@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R4
      - An unbiased input pair sees 2.3 V to 2.9 V collector-emitter with the sine off, and 1.67 V to 1.77 V with iref absent at 3.6 V, 85 C, fast.
      - serious
-     - The pair's bases are AC-coupled and biased from the level-shift node that also feeds the loads, so base and collector move together. Emitter-follower clamps hold each base within a VBE of the bias node.
+     - The pair's bases are AC-coupled and biased from the level-shift node that also feeds the loads, so base and collector move together. Emitter-follower clamps limit how far a base can fall below its bias (S2).
      - Row startup_vce (startup bench, every ramp, reference-current and sine case).
    * - R5
      - The input pair's headroom at 3.0 V, -40 C, slow is 0.25 V to 0.28 V once the degeneration and the sine's crest are counted.
@@ -83,12 +83,12 @@ The plan was reviewed before design work by reading it against the requirements,
      - selft = 0 on every npn13G2 instance.
      - startup bench, reference current absent.
    * - S1
-     - The drive-amplitude lag of about 21 X^2 deg moves with the reference amplitude after the trim: 1 % of amplitude moves the reading by about 0.24 C at 85 C.
+     - The drive-amplitude lag of about 21 X^2 deg moves with the reference amplitude after the trim. The psr bench at tt reads 91.79 deg at 100 mV and 91.98 deg at 105 mV, 0.21 C for each 1 % of amplitude at 27 C, so a 5 % drift alone costs about 1 C.
      - serious
      - The reference amplitude after trim is a stated input tolerance of the refp and refn ports. The error model is to carry it in the trim budget and set the allowed drift, lowering X if the total needs it.
      - Row trim_error (error model, not built yet).
    * - S2
      - AC coupling holds the input bases low while their collectors rise in a 1 us ramp, or when the reference's DC level falls from 1.65 V to 0 V, so VCE passes 1.6 V.
      - serious
-     - Emitter-follower clamps from the bias node to each base, and a 2 pF capacitor that makes the bias node follow a fast ramp.
+     - Emitter-follower clamps on each base, biased 0.25 V above the base-bias node so that a base can fall only about 0.3 V below its bias, with their collectors on the stiff level-shift diode node. A 2 pF capacitor from that node holds the clamp bias through a fast ramp and while the clamps conduct. The step from 1.65 V to 0 V was simulated with 100 ns edges. The largest VCE over every startup case is 1.37 V at tt and 1.42 V at slow_cold.
      - Row startup_vce, which includes the falling and rising step of the reference's DC level.
