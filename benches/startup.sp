@@ -31,113 +31,83 @@ x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
 .control
 set vce_max = -10
 
-* supply ramps: reference current early (1), late (2) or absent (3), sine present before vdd (1) or absent (0)
-foreach ramp 1u 100u
-  foreach bias 1 2 3
-    foreach drive 1 0
-      set t_end = 26u
-      alterparam tramp = $ramp
-      alterparam iref_start = 1u
-      alterparam iref_final = 1u
-      alterparam tiref = 0
-      alterparam sine_amp = 0.1
-      alterparam level_start = 1.65
-      alterparam level_low = 1.65
-      alterparam tdown = 1
-      alterparam tup = 1
-      if $ramp = 100u
-        set t_end = 125u
-      end
-      if $bias = 2
-        alterparam iref_start = 0
-        if $ramp = 1u
-          alterparam tiref = 6u
-        else
-          alterparam tiref = 105u
-        end
-      end
-      if $bias = 3
-        alterparam iref_start = 0
-        alterparam iref_final = 0
-      end
-      if $drive = 0
-        alterparam sine_amp = 0
-        alterparam level_start = 0
-        alterparam level_low = 0
-      end
-      reset
-      tran 5n $t_end
-      let vce_q5 = v(vdd) - v(x1.xcore.me)
-      let vce_q6 = v(x1.xcore.me) - v(x1.xcore.e)
-      let vce_q7 = v(vdd) - v(x1.xcore.md)
-      let vce_q8 = v(x1.xcore.md) - v(x1.xcore.d)
-      let vce_q9 = v(x1.xcore.c9) - v(x1.g)
-      let vce_q10 = v(x1.xcore.c10) - v(x1.f)
-      let vce_q1 = v(x1.xcore.d) - v(x1.tailf)
-      let vce_q2 = v(x1.xcore.e) - v(x1.tailf)
-      let vce_q3 = v(x1.f) - v(x1.tail1)
-      let vce_q4 = v(x1.g) - v(x1.tail1)
-      let vce_shift = v(vdd) - v(x1.xinput.shift)
-      let vce_loadp = v(x1.xinput.level) - v(x1.a)
-      let vce_loadn = v(x1.xinput.level) - v(x1.b)
-      let vce_pairp = v(x1.b) - v(x1.xinput.emitp)
-      let vce_pairn = v(x1.a) - v(x1.xinput.emitn)
-      let vce_clampp = v(x1.xinput.shift) - v(x1.xinput.basep)
-      let vce_clampn = v(x1.xinput.shift) - v(x1.xinput.basen)
-      let case_max = -10
-      foreach group q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 shift loadp loadn pairp pairn clampp clampn
-        let group_max = vecmax(vce_$group)
-        if group_max > case_max
-          let case_max = group_max
-        end
-      end
-      echo "startup ramp $ramp, iref case $bias, sine $drive: largest vce $&case_max V"
-      if case_max > $vce_max
-        set vce_max = "$&case_max"
-      end
+* cases 1 to 12: supply ramps with the reference current early (1), late (2) or absent (3)
+* and the sine present before vdd (1) or absent (0); case 13: the reference's dc level
+* falls from 1.65 V to 0 at 15 us and returns at 40 us, judged from 10 us on with the supply steady
+set ramps = ( 1u 1u 1u 1u 1u 1u 100u 100u 100u 100u 100u 100u 1u )
+set biases = ( 1 1 2 2 3 3 1 1 2 2 3 3 1 )
+set drives = ( 1 0 1 0 1 0 1 0 1 0 1 0 1 )
+set stops = ( 26u 26u 26u 26u 26u 26u 125u 125u 125u 125u 125u 125u 60u )
+set starts = ( 0 0 0 0 0 0 0 0 0 0 0 0 10u )
+
+foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
+  alterparam tramp = $ramps[$case]
+  alterparam iref_start = 1u
+  alterparam iref_final = 1u
+  alterparam tiref = 0
+  alterparam sine_amp = 0.1
+  alterparam level_start = 1.65
+  alterparam level_low = 1.65
+  alterparam tdown = 1
+  alterparam tup = 1
+  if $biases[$case] = 2
+    alterparam iref_start = 0
+    if $ramps[$case] = 1u
+      alterparam tiref = 6u
+    else
+      alterparam tiref = 105u
     end
   end
-end
+  if $biases[$case] = 3
+    alterparam iref_start = 0
+    alterparam iref_final = 0
+  end
+  if $drives[$case] = 0
+    alterparam sine_amp = 0
+    alterparam level_start = 0
+    alterparam level_low = 0
+  end
+  if $case = 13
+    alterparam level_low = 0
+    alterparam tdown = 15u
+    alterparam tup = 40u
+  end
+  reset
+  tran 5n $stops[$case]
 
-* reference dc level falling from 1.65 V to 0 and back, supply steady
-alterparam tramp = 1u
-alterparam iref_start = 1u
-alterparam iref_final = 1u
-alterparam tiref = 0
-alterparam sine_amp = 0.1
-alterparam level_start = 1.65
-alterparam level_low = 0
-alterparam tdown = 15u
-alterparam tup = 40u
-reset
-tran 5n 60u
-      let vce_q5 = v(vdd) - v(x1.xcore.me)
-      let vce_q6 = v(x1.xcore.me) - v(x1.xcore.e)
-      let vce_q7 = v(vdd) - v(x1.xcore.md)
-      let vce_q8 = v(x1.xcore.md) - v(x1.xcore.d)
-      let vce_q9 = v(x1.xcore.c9) - v(x1.g)
-      let vce_q10 = v(x1.xcore.c10) - v(x1.f)
-      let vce_q1 = v(x1.xcore.d) - v(x1.tailf)
-      let vce_q2 = v(x1.xcore.e) - v(x1.tailf)
-      let vce_q3 = v(x1.f) - v(x1.tail1)
-      let vce_q4 = v(x1.g) - v(x1.tail1)
-      let vce_shift = v(vdd) - v(x1.xinput.shift)
-      let vce_loadp = v(x1.xinput.level) - v(x1.a)
-      let vce_loadn = v(x1.xinput.level) - v(x1.b)
-      let vce_pairp = v(x1.b) - v(x1.xinput.emitp)
-      let vce_pairn = v(x1.a) - v(x1.xinput.emitn)
-      let vce_clampp = v(x1.xinput.shift) - v(x1.xinput.basep)
-      let vce_clampn = v(x1.xinput.shift) - v(x1.xinput.basen)
-      let case_max = -10
-      foreach group q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 shift loadp loadn pairp pairn clampp clampn
-        let group_max = vecmax(vce_$group)
-        if group_max > case_max
-          let case_max = group_max
-        end
-      end
-echo "startup reference level step: largest vce $&case_max V"
-if case_max > $vce_max
-  set vce_max = "$&case_max"
+  * every npn group of the core and the input stage
+  let vce_q5 = v(vdd) - v(x1.xcore.me)
+  let vce_q6 = v(x1.xcore.me) - v(x1.xcore.e)
+  let vce_q7 = v(vdd) - v(x1.xcore.md)
+  let vce_q8 = v(x1.xcore.md) - v(x1.xcore.d)
+  let vce_q9 = v(x1.xcore.c9) - v(x1.g)
+  let vce_q10 = v(x1.xcore.c10) - v(x1.f)
+  let vce_q1 = v(x1.xcore.d) - v(x1.tailf)
+  let vce_q2 = v(x1.xcore.e) - v(x1.tailf)
+  let vce_q3 = v(x1.f) - v(x1.tail1)
+  let vce_q4 = v(x1.g) - v(x1.tail1)
+  let vce_shift = v(vdd) - v(x1.xinput.shift)
+  let vce_loadp = v(x1.xinput.level) - v(x1.a)
+  let vce_loadn = v(x1.xinput.level) - v(x1.b)
+  let vce_pairp = v(x1.b) - v(x1.xinput.emitp)
+  let vce_pairn = v(x1.a) - v(x1.xinput.emitn)
+  let vce_clampp = v(x1.xinput.shift) - v(x1.xinput.basep)
+  let vce_clampn = v(x1.xinput.shift) - v(x1.xinput.basen)
+  let case_max = -10
+  foreach group q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 shift loadp loadn pairp pairn clampp clampn
+    meas tran group_max max vce_$group from=$starts[$case] to=$stops[$case]
+    if group_max > case_max
+      let case_max = group_max
+    end
+  end
+
+  echo "startup case $case (ramp $ramps[$case], iref $biases[$case], sine $drives[$case]): largest vce $&case_max V"
+  if $case = 13
+    echo "level_step_vce_max_v = $&case_max"
+  end
+  if case_max > $vce_max
+    set vce_max = "$&case_max"
+  end
 end
 
 echo "npn_vce_max_v = $vce_max"

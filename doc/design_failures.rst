@@ -30,4 +30,4 @@ The first clamps were emitter followers with their bases on the base-bias node a
 
 1. The clamp bases were moved to a tap 0.25 V above the base-bias node. The clamp current then flowed through the 258 kohm level-shift resistor, pulled the core's input common mode down and put 1.59 V across Q1 and Q2.
 2. The clamp collectors were moved to the stiff diode node above that resistor. The clamp bias tap then lagged the 1 us supply ramp, and the clamps reached 1.80 V at the end of the ramp.
-3. The tap's capacitor was connected to the diode node instead of the level-shift node, so the tap follows the ramp and holds while the clamps conduct. The startup bench then gives 1.37 V at tt, with the input pair at 0.93 V and the clamps at 1.30 V in the step.
+3. The tap's capacitor was connected to the diode node instead of the level-shift node, so the tap follows the ramp and holds while the clamps conduct. The startup bench then gives 1.37 V at tt over every case, and 1.26 V in the step alone.

@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - The two comparators sit 0.2 V to 0.4 V apart in common mode, so any common-mode dependence of delay becomes reading error.
      - minor
      - Cascoded comparator tails.
-     - comparator bench, figure delay_mean_spread_ns (0.25 ns at tt over 0.7 V to 2.3 V).
+     - Row comparator_cm_delay (comparator bench, at most 0.5 ns over 0.7 V to 2.3 V; 0.26 ns at tt).
    * - R13
      - Supply current was judged at typical only.
      - minor
@@ -90,5 +90,5 @@ The plan was reviewed before design work by reading it against the requirements,
    * - S2
      - AC coupling holds the input bases low while their collectors rise in a 1 us ramp, or when the reference's DC level falls from 1.65 V to 0 V, so VCE passes 1.6 V.
      - serious
-     - Emitter-follower clamps on each base, biased 0.25 V above the base-bias node so that a base can fall only about 0.3 V below its bias, with their collectors on the stiff level-shift diode node. A 2 pF capacitor from that node holds the clamp bias through a fast ramp and while the clamps conduct. The step from 1.65 V to 0 V was simulated with 100 ns edges. The largest VCE over every startup case is 1.37 V at tt and 1.42 V at slow_cold.
-     - Row startup_vce, which includes the falling and rising step of the reference's DC level.
+     - Emitter-follower clamps on each base, biased 0.25 V above the base-bias node so that a base can fall only about 0.3 V below its bias, with their collectors on the stiff level-shift diode node. A 2 pF capacitor from that node holds the clamp bias through a fast ramp and while the clamps conduct. The step from 1.65 V to 0 V and back is simulated with 100 ns edges. In the step the largest VCE is 1.26 V at tt, 1.42 V at slow_cold and 1.08 V at fast_hot.
+     - Row reference_step_vce (startup bench, step case). Row startup_vce.

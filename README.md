@@ -12,7 +12,7 @@ The reference comparator senses a and b at the core's own input, so every lag ah
 
 ## Results
 
-Every row of the specification's limits, with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). Transistor figures come from `signoff run signoff/padphasetemp.toml` on the schematic netlists. No layout and no error model exist yet, so the extracted and model rows are open.
+Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). Transistor figures come from `signoff run signoff/padphasetemp.toml` on the schematic netlists. No layout and no error model exist yet, so the extracted and model rows are open.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -34,6 +34,8 @@ Every row of the specification's limits, with its figure at the typical corner (
 | logic_reset | 0 unknown outputs | 0 | | logic | Icarus | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | flow | flow | open, flow not run |
 | core_phase_slope (apcore) | at least 0.15 deg/K | | | core | extracted | open, not drawn |
+| reference_step_vce (own) | at most 1.6 V | 1.26 V | 1.42 V (slow_cold) | startup | schematic | met |
+| comparator_cm_delay (own) | at most 0.5 ns | 0.26 ns | 0.26 ns (tt) | comparator | schematic | met |
 
 The phase read at 27 C sits 1.7 deg above 90 deg because the large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which the small-signal corner leaves out. The ac bench reads 90.1 deg at the same frequency.
 
