@@ -25,8 +25,8 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R3
      - 600 Mohm on If gives 0.6 C/V at 85 C, because a relative change e of If moves the reading by e T.
      - serious
-     - If's sink is a degenerated sg13_hv cascode with a 60/6 um cascode device, 4.1 Gohm or more over the tail range at every corner.
-     - dc bench, figures if_3v0_ua and if_3v6_ua. Row supply_shift.
+     - If's sink is a degenerated sg13_hv cascode with a 60/6 um cascode device. The change of If from 0.37 V to 1.63 V of tail voltage gives 7.6 Gohm at tt and 4.1 Gohm at fast_hot. The incremental resistance falls below 1.5 Gohm under 0.42 V at tt and fast_hot (0.48 Gohm at 0.37 V, fast_hot), a tail voltage that only the 3.0 V, -40 C, slow case reaches, where it is 2.4 Gohm.
+     - Row if_output_resistance (bias_mirrors bench). dc bench, figures if_3v0_ua and if_3v6_ua. Row supply_shift.
    * - R4
      - An unbiased input pair sees 2.3 V to 2.9 V collector-emitter with the sine off, and 1.67 V to 1.77 V with iref absent at 3.6 V, 85 C, fast.
      - serious

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {diode stacks Q7 Q8 (D side), Q5 Q6 (E side): four units each at If/2, so R = 4 re} 0 -700 0 0 0.3 0.3 {}
+T {diode stacks Q7 Q8 (D side), Q5 Q6 (E side): four units sharing If/2, so R = 4 re} 0 -700 0 0 0.3 0.3 {}
 T {Q9 Q10 followers at I1/2, collectors on sg13_hv cascodes to stay below 1.6 V} 0 -380 0 0 0.3 0.3 {}
 T {Q1 Q2 frequency pair on tailf, Q3 Q4 buffer pair on tail1, crossed to the far follower} 0 -230 0 0 0.3 0.3 {}
 T {C = 4 pF as two 2 pF halves in anti-parallel, equal plate parasitics on D and E} 1600 90 0 0 0.3 0.3 {}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 1620 0 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 150 0 0 {name=M1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=3.4p ps=20.68u pd=20.68u}
-T {gate on vdd, VGS with body effect near 1 V puts Q9 VCE near 0.85 V} 1050 190 0 0 0.2 0.2 {}
+T {gate on vdd, VGS with body effect near 1 V puts Q9 VCE near 0.8 V} 1050 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 120 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 980 150 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 1020 180 0 0 {name=l179 lab=c9}

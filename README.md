@@ -35,6 +35,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | | | flow | flow | open, flow not run |
 | core_phase_slope (apcore) | at least 0.15 deg/K | | | core | extracted | open, not drawn |
 | reference_step_vce (own) | at most 1.6 V | 1.26 V | 1.42 V (slow_cold) | startup | schematic | met |
+| if_output_resistance (own) | at least 1.5 Gohm | 7.6 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | schematic | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.26 ns | 0.26 ns (tt) | comparator | schematic | met |
 
 The phase read at 27 C sits 1.7 deg above 90 deg because the large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which the small-signal corner leaves out. The ac bench reads 90.1 deg at the same frequency.
