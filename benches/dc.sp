@@ -17,6 +17,7 @@ vsrcn srcn 0 dc 1.65
 rsrcp srcp refp 10k
 rsrcn srcn refn 10k
 x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
+.include npn_vce.inc
 
 .save all @n.x1.xbias.xmcf.nsg13_hv_nmos[ids]
 
@@ -25,39 +26,10 @@ let t_end = 8 * tref
 let settled = 4 * tref
 tran 5n $&t_end
 
-* collector and emitter of every npn, one line a group of unit instances
-let vce_q5 = v(vdd) - v(x1.xcore.me)
-let vce_q6 = v(x1.xcore.me) - v(x1.xcore.e)
-let vce_q7 = v(vdd) - v(x1.xcore.md)
-let vce_q8 = v(x1.xcore.md) - v(x1.xcore.d)
-let vce_q9 = v(x1.xcore.c9) - v(x1.g)
-let vce_q10 = v(x1.xcore.c10) - v(x1.f)
-let vce_q1 = v(x1.xcore.d) - v(x1.tailf)
-let vce_q2 = v(x1.xcore.e) - v(x1.tailf)
-let vce_q3 = v(x1.f) - v(x1.tail1)
-let vce_q4 = v(x1.g) - v(x1.tail1)
-let vce_shift = v(vdd) - v(x1.xinput.shift)
-let vce_loadp = v(x1.xinput.level) - v(x1.a)
-let vce_loadn = v(x1.xinput.level) - v(x1.b)
-let vce_pairp = v(x1.b) - v(x1.xinput.emitp)
-let vce_pairn = v(x1.a) - v(x1.xinput.emitn)
-let vce_clampp = v(x1.xinput.shift) - v(x1.xinput.basep)
-let vce_clampn = v(x1.xinput.shift) - v(x1.xinput.basen)
-
-let vce_max = -10
-let vce_min = 10
-foreach group q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 shift loadp loadn pairp pairn clampp clampn
-  meas tran group_max max vce_$group from=$&settled to=$&t_end
-  meas tran group_min min vce_$group from=$&settled to=$&t_end
-  if group_max > vce_max
-    let vce_max = group_max
-  end
-  if group_min < vce_min
-    let vce_min = group_min
-  end
-end
-echo "npn_vce_max_v = $&vce_max"
-echo "npn_vce_min_v = $&vce_min"
+meas tran vce_high max v(vce_max) from=$&settled to=$&t_end
+meas tran vce_low min v(vce_min) from=$&settled to=$&t_end
+echo "npn_vce_max_v = $&vce_high"
+echo "npn_vce_min_v = $&vce_low"
 
 * If at both supply ends, averaged over the last period
 let short = 3 * tref

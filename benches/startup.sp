@@ -27,6 +27,7 @@ vsine srcp level sin(0 {sine_amp} {fref})
 rsrcp srcp refp 10k
 rsrcn level refn 10k
 x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
+.include npn_vce.inc
 
 .control
 set vce_max = -10
@@ -75,31 +76,7 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
   reset
   tran 5n $stops[$case]
 
-  * every npn group of the core and the input stage
-  let vce_q5 = v(vdd) - v(x1.xcore.me)
-  let vce_q6 = v(x1.xcore.me) - v(x1.xcore.e)
-  let vce_q7 = v(vdd) - v(x1.xcore.md)
-  let vce_q8 = v(x1.xcore.md) - v(x1.xcore.d)
-  let vce_q9 = v(x1.xcore.c9) - v(x1.g)
-  let vce_q10 = v(x1.xcore.c10) - v(x1.f)
-  let vce_q1 = v(x1.xcore.d) - v(x1.tailf)
-  let vce_q2 = v(x1.xcore.e) - v(x1.tailf)
-  let vce_q3 = v(x1.f) - v(x1.tail1)
-  let vce_q4 = v(x1.g) - v(x1.tail1)
-  let vce_shift = v(vdd) - v(x1.xinput.shift)
-  let vce_loadp = v(x1.xinput.level) - v(x1.a)
-  let vce_loadn = v(x1.xinput.level) - v(x1.b)
-  let vce_pairp = v(x1.b) - v(x1.xinput.emitp)
-  let vce_pairn = v(x1.a) - v(x1.xinput.emitn)
-  let vce_clampp = v(x1.xinput.shift) - v(x1.xinput.basep)
-  let vce_clampn = v(x1.xinput.shift) - v(x1.xinput.basen)
-  let case_max = -10
-  foreach group q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 shift loadp loadn pairp pairn clampp clampn
-    meas tran group_max max vce_$group from=$starts[$case] to=$stops[$case]
-    if group_max > case_max
-      let case_max = group_max
-    end
-  end
+  meas tran case_max max v(vce_max) from=$starts[$case] to=$stops[$case]
 
   echo "startup case $case (ramp $ramps[$case], iref $biases[$case], sine $drives[$case]): largest vce $&case_max V"
   if $case = 13

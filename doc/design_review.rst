@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R6
      - Odd harmonics above the 3rd at -50 dBc do not cancel between edges: 0.8 C for the 5th and 1.2 C for the 7th at worst phase.
      - serious
-     - A second-order rppd and cap_cmim low-pass ahead of the input pair, whose lag is common to both channels. The top bench carries the 2nd, 3rd and 5th at -50 dBc. The low-pass attenuates the 3rd by 4.0 dB and the 5th by 7.7 dB relative to the fundamental at tt, which the error model must check against its budget.
+     - A second-order rppd and cap_cmim low-pass ahead of the input pair, whose lag is common to both channels. The top bench carries the 2nd, 3rd and 5th at -50 dBc. The low-pass attenuates the 3rd by 3.9 dB and the 5th by 7.6 dB relative to the fundamental at tt (input_stage bench), which the error model must check against its budget.
      - Row function_typ and function (top bench). Row trim_error (error model, not built yet).
    * - R7
      - The kit's npn mismatch is 10 % of area per instance whatever Nx is, so a single-instance core has offsets near its own swing.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R10
      - X drifts with temperature through the pair's re and rppd's +170 ppm/K, 0.5 C to 0.7 C after trim.
      - minor
-     - The error model takes X(T) from the input-stage bench (0.290, 0.300 and 0.308 at slow_cold, tt and fast_hot).
+     - The error model takes X(T) from the input-stage bench (0.291, 0.300 and 0.308 at slow_cold, tt and fast_hot).
      - Row trim_error (error model, not built yet).
    * - R11
      - With the comparator pins swapped the lag reads 180 deg minus the lag, which is right at 27 C only.
