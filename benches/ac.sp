@@ -4,6 +4,7 @@ padphasetemp ac: input stage and all-pass core over temperature
 .include ../build/netlist/bias_mirrors.spice
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/coupler.spice
 .include ../spice/padphasetemp.spice
 
 vdd vdd 0 {vdd}

@@ -9,7 +9,8 @@ vtailin tailin 0 1.0
 vrep rep 0 1.0
 vibr ibr 0 1.0
 vibs ibs 0 1.0
-x1 0 iref tailf tail1 tailin rep ibr ibs bias_mirrors
+vibuf ibuf 0 1.0
+x1 0 iref tailf tail1 tailin rep ibr ibs ibuf bias_mirrors
 
 .control
 op
@@ -19,12 +20,14 @@ let iin_ua = -i(vtailin) * 1e6
 let irep_ua = -i(vrep) * 1e6
 let ibr_ua = -i(vibr) * 1e6
 let ibs_ua = -i(vibs) * 1e6
+let ibuf_ua = -i(vibuf) * 1e6
 echo "if_ua = $&if_ua"
 echo "i1_ua = $&i1_ua"
 echo "iin_ua = $&iin_ua"
 echo "irep_ua = $&irep_ua"
 echo "ibr_ua = $&ibr_ua"
 echo "ibs_ua = $&ibs_ua"
+echo "ibuf_ua = $&ibuf_ua"
 
 * tail range of the core, 0.37 V at 3.0 V and -40 C to 1.63 V at 3.6 V and 85 C
 dc vtailf 0.30 1.70 0.01

@@ -21,7 +21,7 @@ x1 vdd vddd 0 inp inn out ibias comparator
 cout out 0 10f
 
 .option method=gear reltol=1e-4
-.save v(out) v(sp) v(sn) v(x1.ota) i(vdd) i(vddd)
+.save v(out) v(sp) v(sn) v(x1.ota) v(x1.y1) i(vdd) i(vddd)
 
 .control
 set num_threads=1
@@ -35,21 +35,42 @@ let tmax = period/2000
 * trip point, then the first pole at it
 alterparam cm = 1.1
 reset
+let vtrip = -1
 dc vsp 1.09 1.11 20u
 meas dc vtrip when v(out)=half
+if vtrip < 0
+  echo "error: no trip point in the offset sweep"
+  quit 1
+end
 let offset_mv = (vtrip - 1.1)*1e3
 echo "offset_mv = $&offset_mv"
 let vos = vtrip - 1.1
 alterparam offset = $&vos
 reset
-ac dec 40 1k 100meg
+ac dec 40 1k 10g
 let gain = vdb(x1.ota)
 meas ac gain_dc find gain at=1k
 let gain_pole = gain_dc - 3.0103
+let pole_hz = -1
 meas ac pole_hz when gain=gain_pole fall=1
+
+* the first inverter's own pole must sit well above the ota node's
+let stage = vdb(x1.y1) - vdb(x1.ota)
+meas ac stage_dc find stage at=1k
+let stage_pole = stage_dc - 3.0103
+let inverter_hz = -1
+meas ac inverter_hz when stage=stage_pole fall=1
+if pole_hz < 0 or inverter_hz < 0
+  echo "error: a pole was not found"
+  quit 1
+end
 let pole_mhz = pole_hz/1e6
+let inverter_mhz = inverter_hz/1e6
+let pole_ratio = inverter_hz/pole_hz
 echo "gain1_db = $&gain_dc"
 echo "first_pole_mhz = $&pole_mhz"
+echo "inverter_pole_mhz = $&inverter_mhz"
+echo "inverter_pole_ratio = $&pole_ratio"
 alterparam offset = 0
 
 * delay, current and edges at each common mode

@@ -14,11 +14,12 @@ rsrcp srcp refp 10k
 vleveln srcn 0 pwl(0 1.65 {tdrop} 1.65 {tdrop+100n} 0 {tlift} 0 {tlift+100n} 1.65)
 rsrcn srcn refn 10k
 
-x1 vdd 0 refp refn outp outn tail rep input_stage
+x1 vdd 0 refp refn outp outn tail rep ibuf input_stage
 
 * sinks that need about 0.1 V and come up with the supply, like the cascoded mirrors
 btail tail 0 i=1.0u*(1-exp(-max(v(tail),0)/0.05))*min(max(v(vdd)/2.5,0),1)
 brep rep 0 i=0.2u*(1-exp(-max(v(rep),0)/0.05))*min(max(v(vdd)/2.5,0),1)
+bibuf ibuf 0 i=0.3u*(1-exp(-max(v(ibuf),0)/0.05))*min(max(v(vdd)/2.5,0),1)
 
 * core as load on the same supply
 x2 vdd 0 outp outn coreoutp coreoutn tailf tail1 allpass_core
@@ -69,8 +70,8 @@ repeat 3
   let vce_qdn = v(x1.level) - v(outn)
   let vce_qp = v(outn) - v(x1.emitp)
   let vce_qn = v(outp) - v(x1.emitn)
-  let vce_qcp = v(x1.level) - v(x1.basep)
-  let vce_qcn = v(x1.level) - v(x1.basen)
+  let vce_qcp = v(x1.shift) - v(x1.basep)
+  let vce_qcn = v(x1.shift) - v(x1.basen)
   let m = vecmax(vce_ql)
   if vecmax(vce_qdp) > m
     let m = vecmax(vce_qdp)

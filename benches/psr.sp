@@ -4,6 +4,7 @@ padphasetemp psr: reading shift between 3.0 V and 3.6 V, and with 5 % more refer
 .include ../build/netlist/bias_mirrors.spice
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/coupler.spice
 .include ../spice/padphasetemp.spice
 
 .param period = '1 / fref'

@@ -4,6 +4,7 @@ padphasetemp startup: npn collector-emitter voltages over supply ramps and refer
 .include ../build/netlist/bias_mirrors.spice
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/coupler.spice
 .include ../spice/padphasetemp.spice
 
 .param tramp = 1u
@@ -14,11 +15,12 @@ padphasetemp startup: npn collector-emitter voltages over supply ramps and refer
 .param level_start = 1.65
 .param level_low = 1.65
 .param tdown = 1
-.param tup = 1
+.param tup = 2
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vddd vddd 0 pwl(0 0 {tramp} {vddd})
-iref vdd iref pwl(0 {iref_start} {tiref} {iref_start} {tiref + 100n} {iref_final})
+* the step starts 1 ns late so that its time points increase with tiref = 0
+iref vdd iref pwl(0 {iref_start} {tiref + 1n} {iref_start} {tiref + 101n} {iref_final})
 
 * reference: a dc level that can step, with the sine on top
 vlevel level 0 pwl(0 {level_start} {tdown} {level_start} {tdown + 100n} {level_low}
@@ -50,7 +52,7 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
   alterparam level_start = 1.65
   alterparam level_low = 1.65
   alterparam tdown = 1
-  alterparam tup = 1
+  alterparam tup = 2
   if $biases[$case] = 2
     alterparam iref_start = 0
     if $ramps[$case] = 1u

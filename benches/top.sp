@@ -4,6 +4,7 @@ padphasetemp top: whole circuit with phase_acc
 .include ../build/netlist/bias_mirrors.spice
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
+.include ../build/netlist/coupler.spice
 .include ../spice/padphasetemp.spice
 
 .param tref = '1 / fref'

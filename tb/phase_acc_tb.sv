@@ -3,7 +3,7 @@
 module phase_acc_tb;
 
     localparam real CLOCK_PERIOD = 15.625;
-    localparam real REF_PERIOD = 1.0e9 / 187.89e3;
+    localparam real REF_PERIOD = 1.0e9 * `CLOCK_RATIO / 64.0e6;
 
     logic        clk = 1'b0;
     logic        rst_n;

@@ -14,6 +14,7 @@ C {iopin.sym} -400 -40 0 0 {name=p5 lab=tailin}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=rep}
 C {iopin.sym} -400 40 0 0 {name=p7 lab=ibr}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=ibs}
+C {iopin.sym} -400 120 0 0 {name=p9 lab=ibuf}
 C {sg13g2_pr/rppd.sym} -100 -100 0 0 {name=Rc w=0.5e-6 l=291.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {150 k, 0.15 V at 1 uA} -180 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -130 0 0 {name=l1 lab=iref}
@@ -147,3 +148,22 @@ C {lab_pin.sym} 1820 0 0 0 {name=l70 lab=vss}
 C {sg13g2_pr/rppd.sym} 1820 100 0 0 {name=Rbs w=0.5e-6 l=388.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 70 0 0 {name=l71 lab=ybs}
 C {lab_pin.sym} 1820 130 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -100 0 0 {name=Mcu l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+T {input follower 0.3 uA} 2130 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -130 0 0 {name=l73 lab=ibuf}
+C {lab_pin.sym} 2080 -100 0 0 {name=l74 lab=iref}
+C {lab_pin.sym} 2120 -70 0 0 {name=l75 lab=xu}
+C {lab_pin.sym} 2120 -100 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=Mu l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+C {lab_pin.sym} 2120 -30 0 0 {name=l77 lab=xu}
+C {lab_pin.sym} 2080 0 0 0 {name=l78 lab=bias}
+C {lab_pin.sym} 2120 30 0 0 {name=l79 lab=yu}
+C {lab_pin.sym} 2120 0 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/rppd.sym} 2120 100 0 0 {name=Ru w=0.5e-6 l=648.46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {333 k} 2140 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 70 0 0 {name=l81 lab=yu}
+C {lab_pin.sym} 2120 130 0 0 {name=l82 lab=vss}

@@ -17,12 +17,16 @@ def um(v):
     return ('%.4f' % v).rstrip('0').rstrip('.')
 
 
-def mos(name, kind, x, y, d, g, s, b, w, l, note):
-    area = w * 0.34
-    perim = 2 * (w + 0.34)
-    out.append('C {sg13g2_pr/%s.sym} %g %g 0 0 {name=%s l=%su w=%su ng=1 m=1 model=%s spiceprefix=X\n%s\n'
-               'as=%sp ad=%sp ps=%su pd=%su}' % (MOS[kind], x, y, name, um(l), um(w), MOS[kind], FMT,
-                                                 um(area), um(area), um(perim), um(perim)))
+def mos(name, kind, x, y, d, g, s, b, w, l, note, ng=1):
+    # fingers share diffusions: ng even puts the drain in ng / 2 inner stripes
+    finger = w / ng
+    drains = ng // 2 if ng % 2 == 0 else (ng + 1) // 2
+    sources = ng // 2 + 1 if ng % 2 == 0 else (ng + 1) // 2
+    ad, pd = drains * finger * 0.34, drains * 2 * (finger + 0.34)
+    as_, ps = sources * finger * 0.34, sources * 2 * (finger + 0.34)
+    out.append('C {sg13g2_pr/%s.sym} %g %g 0 0 {name=%s l=%su w=%su ng=%d m=1 model=%s spiceprefix=X\n%s\n'
+               'as=%sp ad=%sp ps=%su pd=%su}' % (MOS[kind], x, y, name, um(l), um(w), ng, MOS[kind], FMT,
+                                                 um(as_), um(ad), um(ps), um(pd)))
     if kind.endswith('p'):
         lab(x + 20, y - 30, s); lab(x + 20, y + 30, d)
     else:
@@ -31,18 +35,18 @@ def mos(name, kind, x, y, d, g, s, b, w, l, note):
     out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 30, y - 60))
 
 
-def res(name, x, y, p, m, w, l, note):
-    out.append('C {sg13g2_pr/rhigh.sym} %g %g 0 0 {name=%s w=%se-6 l=%se-6 model=rhigh body=vss spiceprefix=X b=0 m=1}'
-               % (x, y, name, um(w), um(l)))
+def res(name, model, x, y, p, m, l, note):
+    out.append('C {sg13g2_pr/%s.sym} %g %g 0 0 {name=%s w=0.5e-6 l=%se-6 model=%s body=vss spiceprefix=X b=0 m=1}'
+               % (model, x, y, name, um(l), model))
     lab(x, y - 30, p); lab(x, y + 30, m)
-    out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 20, y - 60))
+    if note:
+        out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 20, y - 60))
 
 
-def cap(name, x, y, a, b, w, l, note):
-    out.append('C {sg13g2_pr/cap_cmim.sym} %g %g 0 0 {name=%s model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X}'
-               % (x, y, name, um(w), um(l)))
-    lab(x, y - 30, a); lab(x, y + 30, b)
-    out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 20, y - 60))
+def bars(prefix, model, x, y, top, bottom, count, l, note):
+    nodes = [top] + ['%s_%d' % (prefix.lower(), i) for i in range(1, count)] + [bottom]
+    for i in range(count):
+        res('%s%d' % (prefix, i + 1), model, x + 60 * i, y, nodes[i], nodes[i + 1], l, note if i == 0 else '')
 
 
 ports = [('iopin', 'vdd'), ('iopin', 'vddd'), ('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'),
@@ -50,43 +54,45 @@ ports = [('iopin', 'vdd'), ('iopin', 'vddd'), ('iopin', 'vss'), ('ipin', 'inp'),
 for i, (kind, net) in enumerate(ports):
     out.append('C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (kind, -600 + 40 * i, i + 1, net))
 
-P = dict(
-    bias_w=2.0, bias_l=2.0, tail_w=8.0, tail_l=2.0, rb_l=115.0,
-    pair_w=40.0, pair_l=1.0,
-    load_w=2.0, load_l=2.0, copy_w=0.4,
-    up_w=0.3, up_l=2.0, cap_w=0, cap_l=2.0,
-    i1hv=1, i1n_w=0.3, i1n_l=0.45, i1p_w=0.6, i1p_l=0.45,
-    i2n_w=0.3, i2p_w=0.84, i3n_w=0.3, i3p_w=0.84,
-)
-
-# tail and its bias
-mos('MB1', 'hvp', 0, -400, 'pm', 'pg', 'vdd', 'vdd', P['bias_w'], P['bias_l'], 'reference 0.5 uA, 0.8 v gate drive')
-mos('MB2', 'hvp', 0, -250, 'pg', 'ibias', 'pm', 'vdd', P['bias_w'], P['bias_l'], 'cascode, same density as mb1')
-res('RB', 20, -130, 'pg', 'ibias', 0.5, P['rb_l'], '0.34 meg, 0.17 v across mb1 and mt1')
-mos('MT1', 'hvp', 200, -400, 'tm', 'pg', 'vdd', 'vdd', P['tail_w'], P['tail_l'], '4 x mb1 for 2 uA tail')
-mos('MT2', 'hvp', 200, -250, 'tail', 'ibias', 'tm', 'vdd', P['tail_w'], P['tail_l'], '4 x mb2')
+# tail and its bias, 0.1 V of rppd degeneration in both branches
+bars('RDB', 'rppd', -200, -550, 'vdd', 'sb', 4, 97.3, '4 x 50 k in series, 0.1 v at 0.5 ua')
+bars('RDT', 'rppd', 200, -550, 'vdd', 'st', 1, 97.3, 'one 50 k bar, 0.1 v at 2 ua, 1:4 with rdb')
+mos('MB1', 'hvp', 0, -400, 'pm', 'pg', 'sb', 'vdd', 2.0, 2.0, 'reference 0.5 ua, weak inversion')
+mos('MB2', 'hvp', 0, -250, 'pg', 'ibias', 'pm', 'vdd', 2.0, 2.0, 'cascode, same density as mb1')
+res('RB', 'rhigh', 20, -130, 'pg', 'ibias', 115.0, '0.34 meg, 0.17 v across mb1 and mt1')
+mos('MT1', 'hvp', 200, -400, 'tm', 'pg', 'st', 'vdd', 8.0, 2.0, '4 x mb1 for a 2 ua tail')
+mos('MT2', 'hvp', 200, -250, 'tail', 'ibias', 'tm', 'vdd', 8.0, 2.0, '4 x mb2')
 
 # input pair, wells on the tail
-mos('MPA', 'hvp', 400, -100, 'da', 'inp', 'tail', 'tail', P['pair_w'], P['pair_l'], 'weak inversion at 1 uA, headroom at 2.3 v input')
-mos('MPB', 'hvp', 600, -100, 'db', 'inn', 'tail', 'tail', P['pair_w'], P['pair_l'], 'matches mpa')
-mos('MNA', 'hvn', 400, 100, 'da', 'da', 'vss', 'vss', P['load_w'], P['load_l'], 'diode load, low z so pair vsd sets nothing')
-mos('MNB', 'hvn', 600, 100, 'db', 'db', 'vss', 'vss', P['load_w'], P['load_l'], 'matches mna')
+mos('MPA', 'hvp', 400, -100, 'da', 'inp', 'tail', 'tail', 20.0, 1.0,
+    'weak inversion at 1 ua, two fingers to halve the drain junction', ng=2)
+mos('MPB', 'hvp', 600, -100, 'db', 'inn', 'tail', 'tail', 20.0, 1.0, 'matches mpa', ng=2)
 
-# copies into the 1.2 v domain
-mos('MNC', 'hvn', 800, 100, 'pu', 'da', 'vss', 'vss', P['copy_w'], P['load_l'], 'copy 1:5 of the inp side')
-mos('MND', 'hvn', 1000, 100, 'ota', 'db', 'vss', 'vss', P['copy_w'], P['load_l'], 'pull-down 1:5 of the inn side')
-mos('MPC', 'lvp', 800, -100, 'pu', 'pu', 'vddd', 'vddd', P['up_w'], P['up_l'], 'diode at 0.2 uA, weak so pu sits at the mn1 threshold')
-mos('MPD', 'lvp', 1000, -100, 'ota', 'pu', 'vddd', 'vddd', P['up_w'], P['up_l'], 'pull-up, matches mpc')
-if P['cap_w'] > 0:
-    cap('CO', 1100, 250, 'ota', 'vss', P['cap_w'], P['cap_l'], 'sets the first pole with the copies\' ro')
+# degenerated diode loads and 1:2 copies
+mos('MNA', 'hvn', 400, 100, 'da', 'da', 'sa', 'vss', 2.0, 2.0, 'diode load at 1 ua')
+mos('MNB', 'hvn', 600, 100, 'db', 'db', 'sn', 'vss', 2.0, 2.0, 'matches mna')
+res('RNA', 'rhigh', 420, 250, 'sa', 'vss', 50.7,
+    '150 k, 0.15 v: cuts the mirror noise and offset several times')
+res('RNB', 'rhigh', 620, 250, 'sn', 'vss', 50.7, 'matches rna')
+mos('MNC', 'hvn', 800, 100, 'pu', 'da', 'sc', 'vss', 1.0, 2.0, 'copy 1:2 of the inp side')
+mos('MND', 'hvn', 1000, 100, 'ota', 'db', 'sd', 'vss', 1.0, 2.0, 'pull-down 1:2 of the inn side')
+bars('RNC', 'rhigh', 820, 250, 'sc', 'vss', 2, 50.7, 'two rna bars in series')
+bars('RND', 'rhigh', 1020, 250, 'sd', 'vss', 2, 50.7, 'two rna bars in series')
+
+# pull-up mirror on vddd
+res('RPC', 'rhigh', 820, -250, 'vddd', 'spc', 67.6, '200 k, 0.1 v, all that 1.08 v leaves')
+res('RPD', 'rhigh', 1020, -250, 'vddd', 'spd', 67.6, 'matches rpc')
+mos('MPC', 'lvp', 800, -100, 'pu', 'pu', 'spc', 'vddd', 1.0, 2.0, 'diode at 0.5 ua')
+mos('MPD', 'lvp', 1000, -100, 'ota', 'pu', 'spd', 'vddd', 1.0, 2.0, 'pull-up, matches mpc')
 
 # inverters on vddd
-mos('MN1', 'hvn' if P['i1hv'] else 'lvn', 1200, 100, 'y1', 'ota', 'vss', 'vss', P['i1n_w'], P['i1n_l'], 'thick oxide, little miller load on ota')
-mos('MP1', 'hvp' if P['i1hv'] else 'lvp', 1200, -100, 'y1', 'ota', 'vddd', 'vddd', P['i1p_w'], P['i1p_l'], 'sets the threshold near the ota balance')
-mos('MN2', 'lvn', 1400, 100, 'y2', 'y1', 'vss', 'vss', P['i2n_w'], 0.13, 'minimum')
-mos('MP2', 'lvp', 1400, -100, 'y2', 'y1', 'vddd', 'vddd', P['i2p_w'], 0.13, 'pmos 2.8 x for equal edges')
-mos('MN3', 'lvn', 1600, 100, 'out', 'y2', 'vss', 'vss', P['i3n_w'], 0.13, 'drives 10 ff in under 1 ns')
-mos('MP3', 'lvp', 1600, -100, 'out', 'y2', 'vddd', 'vddd', P['i3p_w'], 0.13, 'pmos 2.8 x for equal edges')
+mos('MN1', 'lvn', 1200, 100, 'y1', 'ota', 'vss', 'vss', 0.15, 0.13,
+    'thin oxide so it switches at ss and -40 c, minimum size to keep its miller load off ota')
+mos('MP1', 'lvp', 1200, -100, 'y1', 'ota', 'vddd', 'vddd', 0.3, 0.13, '2 x mn1, threshold near mid-rail')
+mos('MN2', 'lvn', 1400, 100, 'y2', 'y1', 'vss', 'vss', 0.15, 0.13, 'minimum, light load on y1')
+mos('MP2', 'lvp', 1400, -100, 'y2', 'y1', 'vddd', 'vddd', 0.42, 0.13, 'pmos 2.8 x for equal edges')
+mos('MN3', 'lvn', 1600, 100, 'out', 'y2', 'vss', 'vss', 0.3, 0.13, 'drives 10 ff in under 1 ns')
+mos('MP3', 'lvp', 1600, -100, 'out', 'y2', 'vddd', 'vddd', 0.84, 0.13, 'pmos 2.8 x for equal edges')
 
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'comparator.sch'), 'w') as sch:
     sch.write('\n'.join(out) + '\n')
