@@ -1,0 +1,109 @@
+"""Error after a one-point trim, from the lags that the trim bench printed."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from model.reading_law import ReadingLaw, load_correction
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+TRIM_VDD = 3.3
+SUPPLY_RUNS = ("s30", "s36")
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise ValueError(f"figure {name} is not a number: {value!r}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"figure {name} is not finite: {value!r}")
+        figures[name] = number
+    return figures
+
+
+def runs(figures):
+    names = sorted(key[len("lag_deg_"):] for key in figures if key.startswith("lag_deg_"))
+    table = {}
+    for name in names:
+        try:
+            table[name] = {field: figures[f"{field}_{name}"]
+                           for field in ("lag_deg", "core_lag_deg", "temp_c", "vdd_v")}
+        except KeyError as missing:
+            raise ValueError(f"run {name} lacks {missing.args[0]}") from None
+    return table
+
+
+def trim_run(table):
+    if "trim" in table:
+        return table["trim"]
+    typical = table.get("p27")
+    if typical and abs(typical["vdd_v"] - TRIM_VDD) < 1e-6 and abs(typical["temp_c"] - 27) < 1e-6:
+        return typical
+    raise ValueError("no run at the trim point, 27 C and 3.3 V")
+
+
+def worst(errors):
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, abs(errors[name])
+
+
+def evaluate(figures, correction):
+    table = runs(figures)
+    if not table:
+        raise ValueError("no lag was printed")
+    trim = trim_run(table)
+    law = ReadingLaw(trim["lag_deg"], correction)
+    core_law = ReadingLaw(trim["core_lag_deg"], correction)
+
+    results = {}
+    temperature_errors = {}
+    supply_errors = {}
+    comparator_effects = {}
+    for name, run in table.items():
+        error = law.reading_c(run["lag_deg"]) - run["temp_c"]
+        results[f"reading_c_{name}"] = law.reading_c(run["lag_deg"])
+        results[f"error_c_{name}"] = error
+        if name == "trim":
+            continue
+        if name in SUPPLY_RUNS:
+            supply_errors[name] = error
+            continue
+        temperature_errors[name] = error
+        comparator_effects[name] = error - (core_law.reading_c(run["core_lag_deg"]) - run["temp_c"])
+
+    if len(temperature_errors) < 3:
+        raise ValueError("the trim bench needs -40 C, 27 C and 85 C")
+    results["trim_error_c"] = worst(temperature_errors)[1]
+    results["comparator_effect_c"] = worst(comparator_effects)[1]
+    if supply_errors:
+        if len(supply_errors) != len(SUPPLY_RUNS):
+            raise ValueError("only one supply point was printed")
+        results["supply_error_c"] = worst(supply_errors)[1]
+        results["trim_error_all_c"] = max(results["trim_error_c"], results["supply_error_c"])
+    return results
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("trim: SIGNOFF_DIR is not set")
+    log = Path(folder) / "run.log"
+    try:
+        results = evaluate(read_figures(log.read_text()), load_correction())
+    except (OSError, ValueError) as fault:
+        sys.exit(f"trim: {fault}")
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
