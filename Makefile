@@ -3,16 +3,17 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := allpass_core bias_mirrors input_stage comparator
+CELLS := allpass_core bias_mirrors input_stage comparator coupler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists rtl sim test clean law-fit crossings harmonics
 
-all: netlists rtl
+all: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
-# two cells are typed out by a short script beside their schematic
+# three cells are typed out by a short script beside their schematic, which is kept
+.SECONDARY: $(CELLS:%=xschem/%.sch)
 xschem/%.sch: xschem/%_sch.py
 	python3 $<
 
@@ -28,6 +29,7 @@ clean:
 	rm -rf build
 
 -include rtl/build.mk
+-include layout/build.mk
 
 # whole circuit at typical: lag from phase_acc's counts and the ideal law's temperature
 sim: all
@@ -37,4 +39,30 @@ sim: all
 test: all
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	python3 -m unittest discover -s tests -t .
+	signoff run signoff/apcore.toml
 	signoff run signoff/padphasetemp.toml
+
+# reading law's systematic terms, fitted on the typical schematic (about 3 minutes)
+# the sweep leaves the supply rows unmeasured, so signoff sim exits 1; fit_law refuses a log
+# that lacks any of the seven temperatures, and signoff empties the run folder first
+law-fit: all
+	-signoff sim signoff/padphasetemp.toml trim --corner tt --samples 0 --at fit_sweep=1 --at supply_points=0
+	python3 -m model.fit_law build/signoff/padphasetemp.sim.trim/spec/trim/tt_fit_sweep_1.0_supply_points_0.0/run.log model/law_constants.json
+
+# each block's shortest bench at the crossings of the ranges, outside CI (about 20 minutes on 8 cores)
+CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_3v6 ff_cold_3v0 ss_passives_bcs ff_passives_wcs
+CROSSING_BENCHES := bias_mirrors comparator input_stage ac dc trim top startup
+crossings: all
+	@mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P 6 -I{} sh -c 'for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/crossings.toml $$bench --corner {} --samples 0 -D crossing={} > build/crossings/{}.$$bench.log 2>&1; done'
+	python3 crossings/table.py $(CROSSINGS) -- $(CROSSING_BENCHES) > doc/crossings.rst
+
+# each source harmonic alone at -50 dBc and four phases through the trim bench, outside CI (about 6 minutes on 8 cores)
+# as with law-fit, signoff sim exits 1 on the unmeasured supply rows; model.harmonics refuses
+# a sweep that lacks any harmonic or phase
+harmonics: all
+	-signoff sim signoff/padphasetemp.toml trim --corner tt --samples 0 --at harmonic_level=-50 --at supply_points=0 \
+	  --at sweep_k=2,3,4,5,6,7,8,9 --at sweep_phase=0,90,180,270
+	python3 -m model.harmonics doc/harmonics.rst benches/harmonics_worst.inc build/signoff/padphasetemp.sim.trim/spec/trim/tt_*sweep_k*

@@ -31,3 +31,50 @@ The first clamps were emitter followers with their bases on the base-bias node a
 1. The clamp bases were moved to a tap 0.25 V above the base-bias node. The clamp current then flowed through the 258 kohm level-shift resistor, pulled the core's input common mode down and put 1.59 V across Q1 and Q2.
 2. The clamp collectors were moved to the stiff diode node above that resistor. The clamp bias tap then lagged the 1 us supply ramp, and the clamps reached 1.80 V at the end of the ramp.
 3. The tap's capacitor was connected to the diode node instead of the level-shift node, so the tap follows the ramp and holds while the clamps conduct. The startup bench then gives 1.37 V at tt over every case, and 1.26 V in the step alone.
+
+Bias-mirror operating point with a ninth branch
+-----------------------------------------------
+
+When the input follower's 0.3 uA sink was added to bias_mirrors, the operating point of the bias_mirrors bench converged to a state with the reference node at -2e16 V and every branch near 10 fA, and ngspice went on from it without an error (tt). The reference node is driven only by the ideal bench current source and the cascode gates, so the first Newton iterations had nothing to hold it. A shunt of 10 Tohm from every node to ground (the option rshunt = 1e13, set for every bench in the sign-off configuration) lets the operating point converge to 1.0022 uA on If, and the If output resistance reads 7.59 Gohm at tt as before.
+
+Co-simulation time reversal at the fast corner
+----------------------------------------------
+
+At ff, 3.0 V, 85 C the top bench printed "Error: time reversal ... in Icarus Shim VPI" twice, 1.0 ps and 6.3 ps back, and the run was voided. ngspice had rejected a time step after Icarus had advanced to its end, and the shim reports a step back of more than one Icarus time unit, which was 1 ps. The time precision of phase_acc was raised to 100 ps, so that a rejected step of less than 100 ps stays within one Icarus tick. The same case then runs clean and reads 96.06 deg at 85 C. The edges are timed to 100 ps, which moves a count by much less than one 15.6 ns clock.
+
+Self-heating back on the extracted npns
+---------------------------------------
+
+With the drawn core in the whole-circuit benches, 15 of 20 mismatch samples of the trim bench at tt stopped at 85 C with "Transient op failed, timestep too small" and a singular matrix at a tied dummy npn of the core. Magic's extraction writes every npn13G2 without the schematic's selft=0, so the extracted core ran with self-heating on, and a device at zero current with self-heating stalls the operating point. The extracted netlists of allpass_core and bias_mirrors now get selft=0 back on every npn13G2 (build rule in layout/build.mk) and the sign-off configuration simulates those. The same deck also found its operating point at 85 C from the one at -40 C, so each run of the trim bench now resets the circuit before its transient.
+
+Comparator first pole and tail mirror
+-------------------------------------
+
+At slow_cold the comparator's first pole was set by its thick-oxide first inverter, whose Miller load on the OTA node left that inverter's own pole at 5.6 kHz, and the 1:4 tail mirror had no degeneration. The tries, each on the comparator bench:
+
+1. A thin-oxide first inverter alone kept the pole on the inverter's Miller load, only 3 to 10 times above the OTA node at slow_cold. A minimum-size thin-oxide inverter fixed it.
+2. A capacitor on the OTA node pulled the first pole below 0.4 MHz once the Miller load was counted, and was dropped.
+3. Degenerated 1:4 copies put the pair's drain junction behind a higher-impedance load. The first pole fell to 0.17 MHz and the delay spread over common mode reached 1.13 ns. A 20 um two-finger pair and 1:2 copies fixed it.
+4. Shorter copies (1 um and 0.6 um) raised the flicker noise to 80 nV/rtHz, and 0.5 uA a side with 1:1 copies gave 73 nV/rtHz, so both were rejected.
+
+The tail mirror now has 0.1 V of rppd degeneration in both branches, ratioed 1:4 with the devices.
+
+Input low-pass around an NMOS follower
+--------------------------------------
+
+The NMOS source follower at 0.3 uA has a gain of 0.81 through body effect, and a unity-gain Sallen-Key section around it cannot reach the Q that complex poles above f_ref need. The follower is an sg13_hv PMOS with its body on its source (gain 0.9998), fed from a PMOS mirror of the ibuf sink. A filter of rppd resistors alone carried about 0.2 pF of distributed capacitance on each 2 mm bar, and one of rhigh resistors moved its corner too far at fast_hot (3rd harmonic 11.7 dB down), so R1 to R3 are rppd and a fourth pole was added. A 1.3 pF coupling capacitor loaded the follower with half its bias current and gave a 2nd harmonic of -30 dB, so it was cut to 0.5 pF with 3.9 Mohm of base bias.
+
+Comparator offsets against the core's even harmonics
+----------------------------------------------------
+
+The trim bench with 20 mismatch samples at tt gave errors after trim up to 4.6 C with the first comparator and up to 3.3 C with the mended one (samples 5, 13 and 20 above 2 C). The worst samples had 8 mV to 11 mV of DC offset between the core outputs f and g, against 16 mV of peak swing, and the error grew with the square of that offset. A DC offset c at a comparator input and an even harmonic e of its drive move the mean of the rising and falling crossings by about 2 e c cos(theta), which does not cancel between edges, and both c and e come from the same npn mismatch. Each comparator now sees its input through a coupler cell (2 pF and 5 Mohm of rhigh to the input common mode, a 16 kHz corner), which removes the DC difference. Sample 13 then reads 0.54 C instead of 3.33 C, and the 20 samples stayed within 0.73 C in that run.
+
+Trim bench window and the swapped-comparator fault
+--------------------------------------------------
+
+With the signal comparator's inputs swapped, each lag passes 180 deg, and at slow_cold the signal edge after the last reference edge read fell beyond the 8-period run, so the run ended with a missing measure and the fault counted as a crash rather than a catch. The run now ends one period after the last reference edge read (9 periods).
+
+Frequency pair at the end of a fast ramp to 3.6 V
+-------------------------------------------------
+
+At the crossings with 3.6 V (ss at -40 C and 85 C, ff against its passives) Q1 and Q2 reached 1.65 V collector-emitter at the end of the 1 us supply ramp with the reference current present (startup bench). Their collectors hang from the diode stacks, which follow vdd at once, while their emitters follow the core input, which hangs from the level node behind the 258 kohm level-shift resistor and lagged the ramp. A 2 pF cap_cmim from the stiff diode node to the level node makes the level node follow the ramp, as the earlier capacitor did for the base-bias node. The same case then peaks at 1.31 V at ss, -40 C, 3.6 V, and the three corners at 1.21 V to 1.25 V. The level node carries common mode only, so X and the lag do not change.

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - 600 Mohm on If gives 0.6 C/V at 85 C, because a relative change e of If moves the reading by e T.
      - serious
      - If's sink is a degenerated sg13_hv cascode with a 60/6 um cascode device. The change of If from 0.37 V to 1.63 V of tail voltage gives 7.6 Gohm at tt and 4.1 Gohm at fast_hot. The incremental resistance falls below 1.5 Gohm under 0.42 V at tt and fast_hot (0.48 Gohm at 0.37 V, fast_hot), a tail voltage that only the 3.0 V, -40 C, slow case reaches, where it is 2.4 Gohm.
-     - Row if_output_resistance (bias_mirrors bench). dc bench, figures if_3v0_ua and if_3v6_ua. Row supply_shift.
+     - Row if_output_resistance (bias_mirrors bench). Row supply_shift.
    * - R4
      - An unbiased input pair sees 2.3 V to 2.9 V collector-emitter with the sine off, and 1.67 V to 1.77 V with iref absent at 3.6 V, 85 C, fast.
      - serious
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R6
      - Odd harmonics above the 3rd at -50 dBc do not cancel between edges: 0.8 C for the 5th and 1.2 C for the 7th at worst phase.
      - serious
-     - A second-order rppd and cap_cmim low-pass ahead of the input pair, whose lag is common to both channels. The top bench carries the 2nd, 3rd and 5th at -50 dBc. The low-pass attenuates the 3rd by 3.9 dB and the 5th by 7.6 dB relative to the fundamental at tt (input_stage bench), which the error model must check against its budget.
+     - A second-order rppd and cap_cmim low-pass ahead of the input pair, whose lag is common to both channels. The top bench carries the 2nd, 3rd and 5th at -50 dBc. That low-pass attenuated the 3rd by only 3.9 dB and the 5th by 7.6 dB, and was replaced by a fourth-order one (C3).
      - Row function_typ and function (top bench). Row trim_error (error model, not built yet).
    * - R7
      - The kit's npn mismatch is 10 % of area per instance whatever Nx is, so a single-instance core has offsets near its own swing.
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R8
      - A threshold mismatch in the If mirror gives an If error that falls as 1/T, which the trim cannot remove: 1.7 C at -40 C for 1 mV.
      - serious
-     - Every bias_mirrors branch has 0.1 V of rppd source degeneration. The comparator's own 1:4 tail mirror has none yet.
+     - Every bias_mirrors branch has 0.1 V of rppd source degeneration, and so has the comparator's own 1:4 tail mirror (C6).
      - Row trim_error with 20 samples (error model, not built yet).
    * - R9
      - Resolution was budgeted at the mean slope and without the core's noise: 0.22 C to 0.24 C rms at 85 C.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R10
      - X drifts with temperature through the pair's re and rppd's +170 ppm/K, 0.5 C to 0.7 C after trim.
      - minor
-     - The error model takes X(T) from the input-stage bench (0.291, 0.300 and 0.308 at slow_cold, tt and fast_hot).
+     - The error model is to take X(T) from the input-stage bench. The degeneration stays in rppd (C4).
      - Row trim_error (error model, not built yet).
    * - R11
      - With the comparator pins swapped the lag reads 180 deg minus the lag, which is right at 27 C only.
@@ -92,3 +92,58 @@ The plan was reviewed before design work by reading it against the requirements,
      - serious
      - Emitter-follower clamps on each base, biased 0.25 V above the base-bias node so that a base can fall only about 0.3 V below its bias, with their collectors on the stiff level-shift diode node. A 2 pF capacitor from that node holds the clamp bias through a fast ramp and while the clamps conduct. The step from 1.65 V to 0 V and back is simulated with 100 ns edges. In the step the largest VCE is 1.26 V at tt, 1.42 V at slow_cold and 1.08 V at fast_hot.
      - Row reference_step_vce (startup bench, step case). Row startup_vce.
+   * - C1
+     - The error after a one-point trim had not been measured on the transistors at any corner or mismatch sample.
+     - serious
+     - A trim bench runs the whole analog chain, comparators included, at -40 C, 27 C and 85 C at the corner's supply and at 27 C at 3.0 V and 3.6 V, trimmed at 27 C and 3.3 V, and reads each lag through the reading law (model/reading_law.py, nf(T) and two systematic terms fitted on the typical schematic by ``make law-fit``).
+     - Rows trim_error_transistors (every corner, 1.32 C at worst, slow_cold) and trim_error_mismatch (20 samples at tt).
+   * - C2
+     - With 20 mismatch samples the error after trim reached 4.6 C, then 3.3 C with the mended comparator: a DC offset between f and g of up to 11 mV times the core's even harmonics moves the mean of the rising and falling edges.
+     - serious
+     - A coupler cell (2 pF and 5 Mohm of rhigh to the input common mode) ahead of each comparator removes the DC difference, identically in both channels.
+     - Row trim_error_mismatch (0.88 C at worst over the 20 samples in the last CI run). Design failures, "Comparator offsets against the core's even harmonics".
+   * - C3
+     - One odd source harmonic at -50 dBc at its worst phase moved the trimmed reading by 0.5 C to 0.7 C behind a low-pass of two real poles (3rd 3.9 dB, 5th 7.6 dB below the fundamental).
+     - serious
+     - A fourth-order low-pass with a complex pair around an sg13_hv PMOS follower (3rd 21 dB, 5th 37 dB below the fundamental at tt). The sweep of harmonics 2 to 9 at four phases (``make harmonics``, doc/harmonics.rst) gives a sum of A_k of 0.070 C at -40 C and 0.112 C at 85 C with the final 87.4 kohm degeneration (X = 0.301 at tt); the earlier sweep with 80.3 kohm (X = 0.316) gave 0.073 C and 0.115 C.
+     - Row harmonics_worst_phase (the phase set worst at 85 C, every corner).
+   * - C4
+     - X drifts about -1000 ppm/K with rppd degeneration, and a part whose X differs from typical keeps part of that drift after trim. Degeneration in rhigh flattened the drift to -422 ppm/K but spread X from 0.22 to 0.40 across the corners.
+     - minor
+     - The degeneration stays in rppd. With rhigh the trim bench read 1.10 C at slow_cold and 1.66 C at fast_hot, with rppd 1.41 C and 1.20 C, and half of each 1.34 C and 1.51 C (trim bench fit sweeps at the three corners with the extracted core, each read through a law fitted on its own typical run). The rppd degeneration raised X to 0.316 at tt, so it was then set to 87.4 kohm for X = 0.301.
+     - Rows trim_error_transistors. Crossings ss_passives_bcs and ff_passives_wcs (doc/crossings.rst).
+   * - C5
+     - The reading moves with the reference amplitude after trim, through the drive lag of about 21 X^2 deg.
+     - minor
+     - The allowed amplitude drift after trim is stated in the port table, from the psr bench's sensitivity at each corner. X is not lowered, because the resolution has no room.
+     - psr bench, figure amplitude_shift_c_per_pct. Open item reference_amplitude (error model).
+   * - C6
+     - At slow_cold the comparator's first pole sat on its thick-oxide output inverter, and its 1:4 tail mirror had no degeneration.
+     - minor
+     - A minimum thin-oxide first inverter, 0.1 V of rppd degeneration in the tail mirror, degenerated loads and 1:2 copies. The OTA node sets the first pole at every corner (0.67 MHz at tt, 0.54 MHz at slow_cold, 0.80 MHz at fast_hot), and the input noise fell from 118 to 64 nV/rtHz at f_ref, tt.
+     - comparator bench (first_pole_mhz, inverter_pole_ratio), comparator_noise bench. Row comparator_cm_delay.
+   * - C7
+     - A delay difference between the two comparators that moves with temperature goes straight into the reading.
+     - minor
+     - Edge delays per channel at -40 C, 27 C and 85 C and their difference over 20 mismatch samples (comparator_channels bench): the change of the difference from 27 C has a standard deviation of 0.09 C at -40 C and 0.11 C at 85 C. The trim bench prints the effect of the coupler and comparators as comparator_effect_c.
+     - comparator_channels bench. Row trim_error_mismatch.
+   * - C8
+     - At ff, 3.0 V, 85 C the Icarus co-simulation reported a time reversal of 1 ps and 6 ps and the top bench was voided.
+     - minor
+     - phase_acc's time precision is 100 ps, so a step that ngspice rejects stays within one Icarus tick.
+     - Rows function and supply_current at every corner and crossing (top bench).
+   * - C9
+     - The drawn core's wiring lowers f0 to 180.63 kHz, so f_ref set from the schematic core no longer gave w = w0.
+     - minor
+     - f_ref is 64 MHz / 354.618 = 180.48 kHz, from the extracted core's small-signal f0 at 27 C (ac bench, tt), in spice/fref.spice only. The phase_acc testbench takes its reference from the same place.
+     - Row function_typ.
+   * - C10
+     - Magic's extraction drops the schematic's selft=0, and the extracted core's tied dummies stopped the operating point of mismatch runs at 85 C.
+     - minor
+     - The extracted netlists get selft=0 back on every npn13G2 before they are simulated, and each trim run starts from a fresh operating point.
+     - Row trim_error_mismatch.
+   * - C11
+     - Crossings of the ranges had not been run.
+     - minor
+     - ``make crossings`` runs each block's shortest bench and the whole-circuit benches at ss at -40 C and 85 C with 3.6 V, ff at -40 C and 85 C with 3.0 V, and ss and ff against their passives (doc/crossings.rst).
+     - doc/crossings.rst. comparator_cm_delay misses its own 0.5 ns limit at ss, 3.6 V (open item).
