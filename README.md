@@ -12,7 +12,7 @@ The reference comparator senses a and b at the core's own input, so every lag ah
 
 ## Results
 
-Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The figures come from `signoff run` in `.ci/run` on a clean clone of main after the level-node capacitor and the 87.4 kohm degeneration went in (2026-12-25); two such runs gave the same figures. allpass_core and bias_mirrors are simulated from their extracted layout in every whole-circuit bench (source "extracted core"); the input stage, couplers and comparators from their schematics. The error model does not exist yet, so its rows are open and the trim bench on the transistors stands in for it.
+Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The figures come from `signoff run` in `.ci/run` on a clean clone of main after the harmonic sweep was run again on the final circuit (87.4 kohm degeneration) and its worst phases went into the trim bench (2026-12-25). Only harmonics_worst_phase moved against the run before it, from 1.32 C to 1.33 C at slow_cold. allpass_core and bias_mirrors are simulated from their extracted layout in every whole-circuit bench (source "extracted core"); the input stage, couplers and comparators from their schematics. The error model does not exist yet, so its rows are open and the trim bench on the transistors stands in for it.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | trim_error_transistors (own) | at most 2 C | 0.04 C | 1.32 C (slow_cold), 1.11 C at fast_hot | trim | extracted core | met |
 | trim_error_transistors_stretch (own) | at most 1 C | 0.04 C | 1.32 C (slow_cold) | trim | extracted core | missed (stretch) |
 | trim_error_mismatch (own) | at most 2 C, 20 samples at tt | | 0.88 C (sample 10) | trim | extracted core | met, also the 1 C stretch |
-| harmonics_worst_phase (own) | at most 2 C | 0.06 C | 1.32 C (slow_cold) | trim | extracted core | met |
+| harmonics_worst_phase (own) | at most 2 C | 0.06 C | 1.33 C (slow_cold), 1.15 C at fast_hot | trim | extracted core | met |
 | reference_step_vce (own) | at most 1.6 V | 1.11 V | 1.25 V (slow_cold) | startup | extracted core | met |
 | if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.31 ns | 0.31 ns (tt); 0.53 ns at the ss, 3.6 V crossings | comparator | schematic | met at the corners, open at the crossings |
