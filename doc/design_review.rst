@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
+The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R1
      - The plain arctangent law ignores the npn emission coefficient nf(T) = 1.018 (1 + 1.5e-4 (T - 300.15 K)). A one-point trim then reads -2.3 C at -40 C and +3.1 C at 85 C, more with base currents.
      - serious
-     - The reading law inverts the arctangent with nf(T) and with the systematic terms fitted once on the typical design. f_ref is taken from the simulated core (185.37 kHz at 27 C, tt), not from the ideal law.
+     - The reading law inverts the arctangent with nf(T) and with the systematic terms fitted once on the typical design. f_ref is taken from the simulated core's f0, not from the ideal law; it now comes from the extracted core (C9).
      - ac bench, figure f0_27c_hz. Row trim_error (error model, not built yet).
    * - R2
      - A supply bench without the bias mirrors never sees If's output resistance, the main supply term.
@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - R3
      - 600 Mohm on If gives 0.6 C/V at 85 C, because a relative change e of If moves the reading by e T.
      - serious
-     - If's sink is a degenerated sg13_hv cascode with a 60/6 um cascode device. The change of If from 0.37 V to 1.63 V of tail voltage gives 7.6 Gohm at tt and 4.1 Gohm at fast_hot. The incremental resistance falls below 1.5 Gohm under 0.42 V at tt and fast_hot (0.48 Gohm at 0.37 V, fast_hot), a tail voltage that only the 3.0 V, -40 C, slow case reaches, where it is 2.4 Gohm.
+     - If's sink is a degenerated sg13_hv cascode with a 60/6 um cascode device. The change of If from 0.37 V to 1.63 V of tail voltage gives 7.5 Gohm at tt and 4.1 Gohm at fast_hot. In the bias_mirrors bench run that closed the case (schematic mirrors), the incremental resistance fell below 1.5 Gohm under 0.42 V at tt and fast_hot (0.48 Gohm at 0.37 V, fast_hot), a tail voltage that only the 3.0 V, -40 C, slow case reaches, where it was 2.4 Gohm.
      - Row if_output_resistance (bias_mirrors bench). Row supply_shift.
    * - R4
      - An unbiased input pair sees 2.3 V to 2.9 V collector-emitter with the sine off, and 1.67 V to 1.77 V with iref absent at 3.6 V, 85 C, fast.
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - The two comparators sit 0.2 V to 0.4 V apart in common mode, so any common-mode dependence of delay becomes reading error.
      - minor
      - Cascoded comparator tails.
-     - Row comparator_cm_delay (comparator bench, at most 0.5 ns over 0.7 V to 2.3 V; 0.26 ns at tt).
+     - Row comparator_cm_delay (comparator bench, at most 0.5 ns over 0.7 V to 2.3 V; 0.31 ns at tt, 0.18 ns at slow_cold, 0.25 ns at fast_hot).
    * - R13
      - Supply current was judged at typical only.
      - minor
@@ -83,14 +83,14 @@ The plan was reviewed before design work by reading it against the requirements,
      - selft = 0 on every npn13G2 instance.
      - startup bench, reference current absent.
    * - S1
-     - The drive-amplitude lag of about 21 X^2 deg moves with the reference amplitude after the trim. The psr bench at tt reads 91.79 deg at 100 mV and 91.98 deg at 105 mV, 0.21 C for each 1 % of amplitude at 27 C, so a 5 % drift alone costs about 1 C.
+     - The drive-amplitude lag of about 21 X^2 deg moves with the reference amplitude after the trim. The psr bench at tt read 91.79 deg at 100 mV and 91.98 deg at 105 mV (schematic core, before the couplers), 0.21 C for each 1 % of amplitude at 27 C, so a 5 % drift alone costs about 1 C.
      - serious
      - The reference amplitude after trim is a stated input tolerance of the refp and refn ports. The error model is to carry it in the trim budget and set the allowed drift, lowering X if the total needs it.
      - Row trim_error (error model, not built yet).
    * - S2
      - AC coupling holds the input bases low while their collectors rise in a 1 us ramp, or when the reference's DC level falls from 1.65 V to 0 V, so VCE passes 1.6 V.
      - serious
-     - Emitter-follower clamps on each base, biased 0.25 V above the base-bias node so that a base can fall only about 0.3 V below its bias, with their collectors on the stiff level-shift diode node. A 2 pF capacitor from that node holds the clamp bias through a fast ramp and while the clamps conduct. The step from 1.65 V to 0 V and back is simulated with 100 ns edges. In the step the largest VCE is 1.26 V at tt, 1.42 V at slow_cold and 1.08 V at fast_hot.
+     - Emitter-follower clamps on each base, biased 0.25 V above the base-bias node so that a base can fall only about 0.3 V below its bias, with their collectors on the stiff level-shift diode node. A 2 pF capacitor from that node holds the clamp bias through a fast ramp and while the clamps conduct. The step from 1.65 V to 0 V and back is simulated with 100 ns edges. In the step the largest VCE is 1.11 V at tt, 1.25 V at slow_cold and 0.98 V at fast_hot.
      - Row reference_step_vce (startup bench, step case). Row startup_vce.
    * - C1
      - The error after a one-point trim had not been measured on the transistors at any corner or mismatch sample.
@@ -130,7 +130,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C8
      - At ff, 3.0 V, 85 C the Icarus co-simulation reported a time reversal of 1 ps and 6 ps and the top bench was voided.
      - minor
-     - phase_acc's time precision is 100 ps, so a step that ngspice rejects stays within one Icarus tick.
+     - phase_acc's time precision is 100 ps. ngspice's Icarus shim reports an error only when the analog time it asks for lies more than one Icarus tick behind the time Icarus has reached; with 1 ps ticks a rejected analog step of 1 ps to 6 ps did that, with 100 ps ticks it stays within the tick. The cause, a step rejected after Icarus has moved on, remains: a rejection of more than 100 ps would be reported, and signoff would void the run again. The logic is clocked every 15.6 ns, so 100 ps ticks move no count.
      - Rows function and supply_current at every corner and crossing (top bench).
    * - C9
      - The drawn core's wiring lowers f0 to 180.63 kHz, so f_ref set from the schematic core no longer gave w = w0.
