@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C4
      - X drifts about -1000 ppm/K with rppd degeneration, and a part whose X differs from typical keeps part of that drift after trim. Degeneration in rhigh flattened the drift to -422 ppm/K but spread X from 0.22 to 0.40 across the corners.
      - minor
-     - The degeneration stays in rppd. With rhigh the trim bench read 1.10 C at slow_cold and 1.66 C at fast_hot, with rppd 1.41 C and 1.20 C, and half of each 1.34 C and 1.51 C (trim bench fit sweeps at the three corners with the extracted core, each read through a law fitted on its own typical run). The rppd degeneration raised X to 0.316 at tt, so it was then set to 87.4 kohm for X = 0.301.
+     - The degeneration stays in rppd. With rhigh the trim bench read 1.10 C at slow_cold and 1.66 C at fast_hot, with rppd 1.41 C and 1.20 C, and half of each 1.34 C and 1.51 C (trim bench fit sweeps at the three corners with the extracted core, each read through a law fitted on its own typical run). The rppd degeneration raised X to 0.316 at tt, so it was then set to 87.4 kohm for X = 0.301. With the fourth-order low-pass and 87.4 kohm, the input_stage bench at tt (schematic, run by hand on 2026-12-25) gives X = 0.339 at -40 C, 0.301 at 27 C and 0.269 at 85 C, -1860 ppm/K, more than the -1000 ppm/K that raised the case; the trim bench carries all of it in the trim_error_transistors row.
      - Rows trim_error_transistors. Crossings ss_passives_bcs and ff_passives_wcs (doc/crossings.rst).
    * - C5
      - The reading moves with the reference amplitude after trim, through the drive lag of about 21 X^2 deg.

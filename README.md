@@ -48,7 +48,7 @@ The trim bench runs the whole analog chain at -40 C, 27 C and 85 C at the corner
 
 The phase read at 27 C sits 1.55 deg above 90 deg because the large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which the small-signal corner leaves out. The ac bench reads 89.95 deg at f_ref, and function_typ keeps 0.45 deg of margin to its 92 deg limit.
 
-The supply current is 12.6 uA to 14.0 uA (top bench) against the budget of about 10 uA in the specification. The comparators draw 3.54 uA each at tt against 1.5 uA (comparator bench), because their 1:2 output copies and first inverter carry more current for noise and speed, and the input stage draws 1.8 uA against 1 uA (input_stage bench), because of its follower and the follower's PMOS mirror.
+The supply current is 12.6 uA to 14.0 uA (top bench) against the budget of about 10 uA in the specification. The comparators draw 3.54 uA each at tt against 1.5 uA (comparator bench), because their 1:2 output copies and first inverter carry more current for noise and speed, and the input stage draws 1.80 uA against 1 uA (input_stage bench at tt on the schematic, run by hand on 2026-12-25, because CI runs no row of that bench), because of its follower and the follower's PMOS mirror.
 
 ## Ports
 
