@@ -26,7 +26,7 @@ def main():
     except (OSError, ValueError) as fault:
         sys.exit(f"fit_law: {fault}")
     output.write_text(json.dumps({
-        "generated_by": f"{COMMAND} (model/fit_law.py on the trim bench's fit sweep, tt, schematic)",
+        "generated_by": f"{COMMAND} (model/fit_law.py on the trim bench's fit sweep, tt, extracted core)",
         "temperatures_c": [t for t, _ in points],
         "lags_deg": [round(lag, 4) for _, lag in points],
         "linear": linear,

@@ -43,6 +43,13 @@ def res(name, model, x, y, p, m, l, note):
         out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 20, y - 60))
 
 
+def cap(name, x, y, top, bottom, side, note):
+    out.append('C {sg13g2_pr/cap_cmim.sym} %g %g 0 0 {name=%s model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X}'
+               % (x, y, name, um(side), um(side)))
+    lab(x, y - 30, top); lab(x, y + 30, bottom)
+    out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 20, y - 60))
+
+
 def bars(prefix, model, x, y, top, bottom, count, l, note):
     nodes = [top] + ['%s_%d' % (prefix.lower(), i) for i in range(1, count)] + [bottom]
     for i in range(count):
@@ -84,6 +91,10 @@ res('RPC', 'rhigh', 820, -250, 'vddd', 'spc', 67.6, '200 k, 0.1 v, all that 1.08
 res('RPD', 'rhigh', 1020, -250, 'vddd', 'spd', 67.6, 'matches rpc')
 mos('MPC', 'lvp', 800, -100, 'pu', 'pu', 'spc', 'vddd', 1.0, 2.0, 'diode at 0.5 ua')
 mos('MPD', 'lvp', 1000, -100, 'ota', 'pu', 'spd', 'vddd', 1.0, 2.0, 'pull-up, matches mpc')
+
+# noise bandwidth of the ota node
+cap('CO', 1100, 250, 'ota', 'vss', 1.4,
+    '2.9 f on about 10 f: first pole 0.54 to 0.41 mhz at slow_cold, less noise in the edges')
 
 # inverters on vddd
 mos('MN1', 'lvn', 1200, 100, 'y1', 'ota', 'vss', 'vss', 0.15, 0.13,
