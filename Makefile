@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := allpass_core bias_mirrors input_stage comparator coupler
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl sim test clean law-fit crossings harmonics
+.PHONY: all netlists rtl sim test clean law-fit crossings harmonics model-records datasheet-plots
 
 all: netlists rtl layout extracted
 
@@ -31,9 +31,35 @@ clean:
 -include rtl/build.mk
 -include layout/build.mk
 
-# whole circuit at typical: lag from phase_acc's counts and the ideal law's temperature
+# whole circuit at tt and TEMP, its lag read through the reading law with the typical design's trim
+# TEMP is neither read from the environment nor passed to the recipes, because iverilog
+# and other tools take it for their temporary folder
+TEMP := 27
+unexport TEMP
+# away from 27 C the row function_typ misses and signoff sim exits 1, so the recipe goes on
+# and fails only if no reading was printed
 sim: all
-	signoff sim signoff/padphasetemp.toml top --corner tt
+	-signoff sim signoff/padphasetemp.toml top --corner tt --samples 0 --at temp=$(TEMP)
+	@grep -q '^reading_c = ' build/signoff/padphasetemp.sim.top/spec/top/tt_*/post.log \
+	  || { echo "sim: the top bench printed no reading"; exit 1; }
+
+# phase_acc through the kit's OpenROAD flow at the slow and fast corners, in build/flow (about 2 minutes)
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
+# the model's long records at tt: error over temperature in 5 C steps, noise against window length
+# and the clock ratio (about 3 minutes); the run can miss a row, so its exit status is not used,
+# and model.records refuses a log that is not a full 5 C sweep
+model-records: all
+	-signoff sim signoff/padphasetemp.toml model --corner tt --samples 0 --at temp_step=5 --out build/model_records
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 -m model.records build/model_records/spec/model/tt_temp_step_5.0/command.log doc
+
+# datasheet curves from the run folders that `make test` leaves
+datasheet-plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+	python3 -m model.plots build/signoff/padphasetemp/spec doc
 
 # what CI runs
 test: all

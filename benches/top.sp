@@ -101,7 +101,8 @@ end
 let phase = 180 * phase_count / period_count
 let law = 2 * atan(v(kelvin)[0] / 300.15) * 180 / pi
 let deviation = abs(phase - law)
-let reading = 300.15 * tan(phase * pi / 360) - 273.15
+let ideal_reading = 300.15 * tan(phase * pi / 360) - 273.15
+let temp_c = v(kelvin)[0] - 273.15
 
 * supply current over the window, both supplies of the sensor
 let t_open = 2 * tref
@@ -114,7 +115,8 @@ echo "phase_deg = $&phase"
 echo "phase_dev_deg = $&deviation"
 echo "idd_ua = $&idd"
 echo "ideal_law_deg = $&law"
-echo "reading_c = $&reading"
+echo "ideal_law_reading_c = $&ideal_reading"
+echo "temp_c = $&temp_c"
 echo "phase_count = $&phase_count"
 echo "period_count = $&period_count"
 .endc

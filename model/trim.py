@@ -92,17 +92,21 @@ def evaluate(figures, correction):
     return results
 
 
-def main():
+def run_post(name, evaluate_figures):
+    """Evaluate the figures of the deck's run.log in $SIGNOFF_DIR and print the results as figures."""
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        sys.exit("trim: SIGNOFF_DIR is not set")
-    log = Path(folder) / "run.log"
+        sys.exit(f"{name}: SIGNOFF_DIR is not set")
     try:
-        results = evaluate(read_figures(log.read_text()), load_correction())
+        results = evaluate_figures(read_figures((Path(folder) / "run.log").read_text()))
     except (OSError, ValueError) as fault:
-        sys.exit(f"trim: {fault}")
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
+        sys.exit(f"{name}: {fault}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.4f}")
+
+
+def main():
+    run_post("trim", lambda figures: evaluate(figures, load_correction()))
 
 
 if __name__ == "__main__":

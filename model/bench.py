@@ -1,0 +1,162 @@
+"""Error after trim and resolution of the chain at one corner and sample, from its block runs."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from model import error_model as em
+from model.blocks import END_TEMPS, SUPPLIES, TEMPS, BlockRunError, BlockRuns
+from model.reading_law import ReadingLaw, load_correction
+
+NOISE_SIGMAS = 3
+
+
+def environment():
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise BlockRunError(f"{missing.args[0]} is not set") from None
+
+
+def comparator_keys(corner_vdd):
+    keys = [(t_c, corner_vdd) for t_c in END_TEMPS]
+    keys += [(27.0, vdd) for vdd in SUPPLIES if vdd != corner_vdd]
+    return keys
+
+
+def record_temps():
+    """Temperatures of the chain run: the standard seven, or every step from -40 C to 85 C for a record."""
+    step = os.environ.get("SIGNOFF_TEMP_STEP")
+    if not step:
+        return TEMPS
+    step = float(step)
+    if not 1 <= step <= 65:
+        raise BlockRunError(f"temperature step {step} C is outside 1 C to 65 C")
+    temps = sorted(set(np.arange(-40.0, 85.0 + 1e-9, step).round(6).tolist()) | set(TEMPS))
+    return tuple(temps)
+
+
+def build(runs, corner_vdd):
+    points, chain_noise, drive = runs.chain(corner_vdd, temps=record_temps())
+    delay = runs.comparators(points, comparator_keys(corner_vdd))
+    model = em.ChainModel(points, delay, drive)
+    return model, points, chain_noise
+
+
+def jitter_s(model, points, chain_noise, comparator_noise, key):
+    t_c = key[0]
+    freq, own_ref, gain_ref = comparator_noise[t_c]["ref"]
+    _, own_sig, gain_sig = comparator_noise[t_c]["sig"]
+    chain_freq, chain_ref = chain_noise[t_c]["ref"]
+    _, chain_sig = chain_noise[t_c]["sig"]
+    if len(chain_freq) != len(freq) or not np.allclose(chain_freq, freq, rtol=1e-6):
+        raise BlockRunError("the chain and comparator noise runs have different frequencies")
+    peak = em.SOURCE_PEAK_V * points[key]["comparator_drive"][1]
+    return em.lag_jitter_s(freq, chain_ref, chain_sig, own_ref, own_sig, gain_ref, gain_sig,
+                           model.core_lag_deg(key), peak)
+
+
+def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed):
+    """Rms reading noise of one window at each end temperature and 27 C."""
+    window_s = em.WINDOW_PERIODS / em.F_REF
+    results = {}
+    for t_c in END_TEMPS:
+        key = (t_c, corner_vdd)
+        lag = model.lag_deg(key)
+        jitter = jitter_s(model, points, chain_noise, comparator_noise, key)
+        count = em.count_lag_deg(lag, 0.0, jitter, seed=seed)
+        current, freq, density = mirror_noise[t_c]
+        # If scales w0, and d lag / d ln w0 is -sin(lag)
+        if_lag = math.degrees(math.sin(math.radians(lag)) * em.window_noise_deg(freq, density, window_s) / current)
+        lag_rms = math.hypot(float(np.std(count)), if_lag)
+        results[t_c] = {
+            "jitter_ns": jitter * 1e9,
+            "count_rms_deg": float(np.std(count)),
+            "if_rms_deg": if_lag,
+            "lag_rms_deg": lag_rms,
+            "slope_deg_per_k": model.slope_deg_per_k(t_c, corner_vdd),
+            "resolution_c_rms": lag_rms / abs(model.slope_deg_per_k(t_c, corner_vdd)),
+        }
+    return results
+
+
+def trim_noise_c(model, correction, trim_lag_rms):
+    """Largest reading change over the points when the stored reading is off by the given lag."""
+    trim_lag = model.lag_deg(em.TRIM_POINT)
+    nominal = ReadingLaw(trim_lag, correction)
+    shifted = ReadingLaw(trim_lag + trim_lag_rms, correction)
+    return {key: abs(shifted.reading_c(model.lag_deg(key)) - nominal.reading_c(model.lag_deg(key)))
+            for key in model.point}
+
+
+def worst_point(errors, trim_noise):
+    """Point whose error, with 3 sigma of the stored reading's noise added, is largest."""
+    if set(errors) != set(trim_noise) or not errors:
+        raise ValueError("errors and trim noise cover different points")
+    return max(errors, key=lambda key: abs(errors[key]) + NOISE_SIGMAS * trim_noise[key])
+
+
+def temperature_tag(t_c):
+    return f"{'m' if t_c < 0 else 'p'}{abs(t_c):g}"
+
+
+def tag(key):
+    return f"{temperature_tag(key[0])}_{key[1]:.1f}".replace(".", "v")
+
+
+def main():
+    try:
+        folder, header, netlist, corner_vdd = environment()
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        runs = BlockRuns(folder, header, netlist)
+        model, points, chain_noise = build(runs, corner_vdd)
+        comparator_noise = runs.comparator_noise(points, corner_vdd)
+        mirror_noise = runs.mirror_noise(points, corner_vdd)
+        correction = load_correction()
+        errors = model.errors(correction)
+        noise = resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed)
+    except (BlockRunError, ValueError, OSError) as fault:
+        sys.exit(f"model: {fault}")
+
+    # the stored reading is the mean of 16 windows, and its noise stays in every later reading
+    trim_lag_rms = noise[27.0]["lag_rms_deg"] / math.sqrt(em.TRIM_WINDOWS)
+    trim_noise = trim_noise_c(model, correction, trim_lag_rms)
+    worst_key = worst_point(errors, trim_noise)
+
+    figures = {
+        "trim_error_c": abs(errors[worst_key]) + NOISE_SIGMAS * trim_noise[worst_key],
+        "trim_error_systematic_c": max(abs(error) for error in errors.values()),
+        "trim_noise_c_rms": trim_noise[worst_key],
+        "worst_temp_c": worst_key[0],
+        "worst_vdd_v": worst_key[1],
+        "resolution_c_rms": max(result["resolution_c_rms"] for result in noise.values()),
+    }
+    for t_c, result in noise.items():
+        for name, value in result.items():
+            figures[f"{name}_{temperature_tag(t_c)}"] = value
+    for key in sorted(model.point):
+        terms = model.terms(key)
+        figures[f"lag_deg_{tag(key)}"] = sum(terms.values())
+        figures[f"error_c_{tag(key)}"] = errors[key]
+        if key[1] == corner_vdd:
+            for name, value in terms.items():
+                figures[f"{name}_term_deg_{tag(key)}"] = value
+            figures[f"swing_x_{tag(key)}"] = model.swing(key)
+    figures["amplitude_cost_c_per_pct"] = model.amplitude_cost_c(correction)
+    hot = (max(END_TEMPS), corner_vdd)
+    amplitudes = model.harmonic_amplitudes_c(*hot)
+    for k, amplitude in amplitudes.items():
+        figures[f"harmonic_{k}_a_c"] = amplitude
+        figures[f"harmonic_{k}_worst_phase_deg"] = math.degrees(model.worst_phase[k]) % 360
+    figures["harmonics_sum_c"] = sum(amplitudes.values())
+    print("note: resolution is estimated from .noise and the counting of a 64 MHz clock on both edges; "
+          "the trim error adds 3 sigma of the stored reading's noise")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,210 @@
+"""Block runs that give the error model its parameters, at the corner and sample that signoff sets."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = Path(__file__).with_name("decks")
+TEMPS = (-40.0, -20.0, 0.0, 27.0, 50.0, 70.0, 85.0)
+SUPPLIES = (3.0, 3.3, 3.6)
+END_TEMPS = (-40.0, 27.0, 85.0)
+HARMONICS = 9
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+def numbers(text, count, what):
+    values = text.split()
+    if len(values) != count or not all(re.fullmatch(NUMBER, value) for value in values):
+        raise BlockRunError(f"{what}: expected {count} numbers, read {text!r}")
+    return [float(value) for value in values]
+
+
+def parse_chain(text):
+    """Points of the chain run: (temperature C, supply V) to levels, swings and the gains at k fref."""
+    points = {}
+    current = None
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, _, value = line.partition(" = ")
+        name = name.strip()
+        if name == "point":
+            vdd, t_c = numbers(value, 2, "point")
+            current = {"drive": [], "core": []}
+            points[(t_c, vdd)] = current
+        elif current is None:
+            continue
+        elif name in ("cm_ab", "cm_fg", "tailf_v"):
+            current[name] = numbers(value, 1, name)[0]
+        elif name == "harmonic":
+            k, drive_gain, drive_phase, core_gain, core_phase = numbers(value, 5, "harmonic")
+            if int(k) != len(current["drive"]):
+                raise BlockRunError(f"harmonic {int(k)} out of order")
+            current["drive"].append((drive_gain, drive_phase))
+            current["core"].append((core_gain, core_phase))
+        elif name == "comparator_drive":
+            current["comparator_drive"] = tuple(numbers(value, 2, name))
+    if not points:
+        raise BlockRunError("the chain run printed no point")
+    for key, point in points.items():
+        missing = [field for field in ("cm_ab", "cm_fg", "tailf_v", "comparator_drive") if field not in point]
+        if missing or len(point["drive"]) != HARMONICS:
+            raise BlockRunError(f"point {key} is incomplete: {missing or 'harmonics'}")
+        if point["drive"][0][0] <= 0 or point["core"][0][0] <= 0:
+            raise BlockRunError(f"point {key} has no gain at fref")
+    return points
+
+
+def parse_drive(text, vdd, temps):
+    """Peak swing at the core's input and the lag of the core's zero crossings, at each temperature."""
+    drive = {}
+    for field in ("drive_peak", "core_lag"):
+        for match in re.finditer(rf"^{field} = (.*)$", text, re.MULTILINE):
+            t_c, value = numbers(match.group(1), 2, field)
+            drive.setdefault((t_c, vdd), {})[field] = value
+    if set(drive) != {(t_c, vdd) for t_c in temps} or any(len(values) != 2 for values in drive.values()):
+        raise BlockRunError("the drive transient lacks a temperature")
+    return drive
+
+
+def parse_delays(text):
+    """Mean of the rising and falling delay of each channel, in seconds."""
+    delays = {}
+    for line in text.splitlines():
+        match = re.match(r"^delay_(ref|sig) = (.*)$", line.strip())
+        if match:
+            rise, fall = numbers(match.group(2), 2, f"delay of {match.group(1)}")
+            delays[match.group(1)] = (rise + fall) / 2 * 1e-9
+    if set(delays) != {"ref", "sig"}:
+        raise BlockRunError("the comparator run printed no delay for both channels")
+    return delays
+
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file, which repeats the frequency before every vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as fault:
+        raise BlockRunError(f"{path}: {fault}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 10:
+        raise BlockRunError(f"{path}: expected {2 * columns} columns and a spectrum, read {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0):
+        raise BlockRunError(f"{path}: spectrum is not finite")
+    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
+
+
+class BlockRuns:
+    """Writes each block deck into the run folder, runs ngspice on it and reads its results."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockRunError(f"missing {path}")
+        pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+        init = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+        if not init.is_file():
+            raise BlockRunError(f"missing {init}")
+        shutil.copy(init, self.folder / ".spiceinit")
+        self.environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
+
+    def run(self, name, template, values):
+        text = (DECKS / template).read_text()
+        values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT)
+        for key, value in values.items():
+            text = text.replace(f"@{key}@", str(value))
+        if re.search(r"@[A-Z_]+@", text):
+            raise BlockRunError(f"{name}: a setting of {template} was left open")
+        return self.run_text(name, text)
+
+    def run_text(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                              capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+        if done.returncode != 0 or errors:
+            raise BlockRunError(f"{name}: ngspice failed ({done.returncode}): {errors[:3]}")
+        return log
+
+    def chain(self, noise_vdd, temps=TEMPS, supplies=SUPPLIES, noise_temps=END_TEMPS, drive_temps=END_TEMPS):
+        """Small-signal points, noise at the comparator inputs, and the drive transient, all on one
+        circuit, so that a mismatch sample's devices are the same in every analysis."""
+        log = self.run("chain", "chain.sp", {
+            "SUPPLIES": " ".join(f"{vdd:g}" for vdd in supplies),
+            "TEMPS": " ".join(f"{t:g}" for t in temps),
+            "NOISE_TEMPS": " ".join(f"{t:g}" for t in noise_temps),
+            "DRIVE_TEMPS": " ".join(f"{t:g}" for t in drive_temps),
+            "NOISE_VDD": f"{noise_vdd:g}",
+        })
+        points = parse_chain(log)
+        wanted = {(t, vdd) for t in temps for vdd in supplies}
+        if set(points) != wanted:
+            raise BlockRunError(f"the chain run lacks points {sorted(wanted - set(points))}")
+        noise = {}
+        for t_c in noise_temps:
+            noise[t_c] = {channel: read_columns(self.folder / f"noise_{channel}_{t_c:g}", 1)
+                          for channel in ("ref", "sig")}
+        drive = parse_drive(log, noise_vdd, drive_temps)
+        return points, noise, drive
+
+    def comparators(self, points, keys):
+        """Mean delay of the signal channel less the reference channel's, at each point."""
+        delay = {}
+        for index, key in enumerate(keys):
+            point = points[key]
+            ref_drive, sig_drive = point["comparator_drive"]
+            log = self.run(f"comparators_{index}", "comparators.sp", {
+                "TEMP": f"{key[0]:g}", "VDD": f"{key[1]:g}",
+                "CM_REF": f"{point['cm_ab']:.5f}", "CM_SIG": f"{point['cm_fg']:.5f}",
+                # each side carries half of the differential peak, which is 0.1 V times the gain
+                "HALF_REF": f"{0.05 * ref_drive:.6g}", "HALF_SIG": f"{0.05 * sig_drive:.6g}",
+            })
+            delays = parse_delays(log)
+            delay[key] = delays["sig"] - delays["ref"]
+        return delay
+
+    def comparator_noise(self, points, vdd, temps=END_TEMPS):
+        levels = []
+        for t_c in temps:
+            levels += [points[(t_c, vdd)]["cm_ab"], points[(t_c, vdd)]["cm_fg"]]
+        self.run("comparator_noise", "comparator_noise.sp", {
+            "VDD": f"{vdd:g}", "TEMPS": " ".join(f"{t:g}" for t in temps),
+            "LEVELS": " ".join(f"{level:.5f}" for level in levels),
+        })
+        noise = {}
+        index = 0
+        for t_c in temps:
+            noise[t_c] = {}
+            for channel in ("ref", "sig"):
+                index += 1
+                noise[t_c][channel] = read_columns(self.folder / f"cmp_noise_{index}", 2)
+        return noise
+
+    def mirror_noise(self, points, vdd, temps=END_TEMPS):
+        noise = {}
+        for t_c in temps:
+            log = self.run(f"mirror_noise_{t_c:g}", "mirror_noise.sp", {
+                "VDD": f"{vdd:g}", "TEMP": f"{t_c:g}", "TAILF": f"{points[(t_c, vdd)]['tailf_v']:.5f}",
+            })
+            match = re.search(r"^if_ua = (\S+)$", log, re.MULTILINE)
+            if not match:
+                raise BlockRunError(f"the mirror run at {t_c:g} C printed no If")
+            current = numbers(match.group(1), 1, "If")[0] * 1e-6
+            freq, density = read_columns(self.folder / "if_noise", 1)
+            noise[t_c] = (current, freq, density)
+        return noise
