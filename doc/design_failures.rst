@@ -78,3 +78,23 @@ Frequency pair at the end of a fast ramp to 3.6 V
 -------------------------------------------------
 
 At the crossings with 3.6 V (ss at -40 C and 85 C, ff against its passives) Q1 and Q2 reached 1.65 V collector-emitter at the end of the 1 us supply ramp with the reference current present (startup bench). Their collectors hang from the diode stacks, which follow vdd at once, while their emitters follow the core input, which hangs from the level node behind the 258 kohm level-shift resistor and lagged the ramp. A 2 pF cap_cmim from the stiff diode node to the level node makes the level node follow the ramp, as the earlier capacitor did for the base-bias node. The same case then peaks at 1.31 V at ss, -40 C, 3.6 V, and the three corners at 1.21 V to 1.25 V. The level node carries common mode only, so X and the lag do not change.
+
+Drive lag in the error model
+----------------------------
+
+The model first took the drive lag from the first-order integration of the core's path 1 (about 21 X^2 deg) with X from the input stage's small-signal gain. Against a transient of the whole chain at tt (agree bench) it read 0.293 deg more lag at -40 C, 0.124 deg at 27 C and 0.018 deg at 85 C, so model_agreement was missed. The tries, each with the agree bench at tt:
+
+1. X from a transient of the input stage with the core and couplers as load, instead of the small-signal gain. The pair compresses the swing by 2.3 % at -40 C and 0.5 % at 85 C. The difference fell to 0.227 deg at -40 C.
+2. The same transient also gives the zero-crossing lag of the core's output behind its input at -40 C, 27 C and 85 C. The integrated drive lag over-states it by up to a tenth at the cold end, so the model scales the integration at every point by a fit of that ratio over temperature. The differences were then -0.109, -0.161 and -0.188 deg at tt, at most 0.164 deg at slow_cold and 0.176 deg at fast_hot.
+
+What remains is that the core's zero crossings come about 0.14 deg later in the whole chain than with the couplers alone as load, which the model does not carry.
+
+Edge noise in the error model
+-----------------------------
+
+The first noise estimate added the chain's noise at each comparator input and the comparator's own noise as independent jitter on each edge, integrated from 1 kHz. It gave a reading noise of 0.232 C rms at 85 C at tt. Two parts of that were not noise of the reading. Slow noise and the couplers' kT/C below f_ref move the rising and falling crossings of a period in opposite directions and cancel in their mean, and the input stage's noise reaches both comparators, with the signal comparator one lag later through the all-pass, so it cancels near f_ref. With both in the model the figure is 0.181 C rms at tt, 0.207 C rms at slow_cold and 0.175 C rms at fast_hot (model bench). The comparators' own noise set 7.8 ns of the 9.7 ns of edge jitter at slow_cold and 85 C, and their input-referred density is flat from 200 kHz up, so it is thermal and its rms follows the OTA node's bandwidth. A 2.9 fF cap_cmim on that node, about 10 fF before, moved the first pole from 0.54 MHz to 0.41 MHz at slow_cold (comparator bench), inside the plan's 0.4 MHz to 1 MHz, and the model bench then read 0.174 C rms there. The price is a larger delay spread over common mode (comparator_cm_delay 0.40 ns at tt, and 0.63 ns to 0.68 ns at three crossings, doc/crossings.rst).
+
+Mismatch samples of the error model
+-----------------------------------
+
+The first CI run of the model bench with 20 mismatch samples at each corner gave errors after trim of 85 C and 545 C in two samples and no figure in six others. The analog top's comparators were part of the chain run, and at a balanced operating point their high-gain input loaded the couplers in .ac, or the operating point failed. The drive transient ran in a netlist of its own, so a sample's input stage and core there were other devices than in the chain run. The chain run now holds the input stage, core and couplers without the comparators, and its .op, .ac, .noise and drive transient all run on one circuit. A few samples then still read up to 3.2 C at tt, because the drive transient read the zero crossings of a and b and of f and g with their DC offsets, up to 16 mV at the core output against 16 mV of swing, and an offset meets the drive's even harmonics and moves the mean of the two edges, as it did before the couplers. The transient now takes each signal's mean off first, as the couplers do, and that sample reads 0.36 C. One sample of the trim bench at tt and one of the model bench failed their operating point after the comparator change. A shunt of 1 Tohm from every node to ground (rshunt), in place of 10 Tohm, lets them converge and moved the lag of that trim sample by 0.01 deg against a larger gmin. It also moved supply_shift at tt from 0.056 C/V to 0.076 C/V, which is 0.0025 deg of lag between 3.0 V and 3.6 V. In the operating point of the psr deck at tt no node moved by more than 0.4 mV between the two shunts, the largest being the input stage's base-bias nodes behind their 3.9 Mohm, so no node of the circuit is held by the shunt alone.

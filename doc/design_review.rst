@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
+The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit c95c652 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - The plain arctangent law ignores the npn emission coefficient nf(T) = 1.018 (1 + 1.5e-4 (T - 300.15 K)). A one-point trim then reads -2.3 C at -40 C and +3.1 C at 85 C, more with base currents.
      - serious
      - The reading law inverts the arctangent with nf(T) and with the systematic terms fitted once on the typical design. f_ref is taken from the simulated core's f0, not from the ideal law; it now comes from the extracted core (C9).
-     - ac bench, figure f0_27c_hz. Row trim_error (error model, not built yet).
+     - ac bench, figure f0_27c_hz. Row trim_error (model bench).
    * - R2
      - A supply bench without the bias mirrors never sees If's output resistance, the main supply term.
      - serious
@@ -41,27 +41,27 @@ The plan was reviewed before design work by reading it against the requirements,
      - Odd harmonics above the 3rd at -50 dBc do not cancel between edges: 0.8 C for the 5th and 1.2 C for the 7th at worst phase.
      - serious
      - A second-order rppd and cap_cmim low-pass ahead of the input pair, whose lag is common to both channels. The top bench carries the 2nd, 3rd and 5th at -50 dBc. That low-pass attenuated the 3rd by only 3.9 dB and the 5th by 7.6 dB, and was replaced by a fourth-order one (C3).
-     - Row function_typ and function (top bench). Row trim_error (error model, not built yet).
+     - Row function_typ and function (top bench). Row trim_error (model bench).
    * - R7
      - The kit's npn mismatch is 10 % of area per instance whatever Nx is, so a single-instance core has offsets near its own swing.
      - serious
      - Every npn of the core and the input stage is four unit instances (Nx = 1, no m). X is 0.3.
-     - Row trim_error with 20 samples (error model, not built yet). Row function_typ at typical.
+     - Row trim_error with 20 samples (model bench). Row function_typ at typical.
    * - R8
      - A threshold mismatch in the If mirror gives an If error that falls as 1/T, which the trim cannot remove: 1.7 C at -40 C for 1 mV.
      - serious
      - Every bias_mirrors branch has 0.1 V of rppd source degeneration, and so has the comparator's own 1:4 tail mirror (C6).
-     - Row trim_error with 20 samples (error model, not built yet).
+     - Row trim_error with 20 samples (model bench).
    * - R9
      - Resolution was budgeted at the mean slope and without the core's noise: 0.22 C to 0.24 C rms at 85 C.
      - serious
      - Budget at 85 C, comparator pairs at about 1 uA a side with a first pole near 0.5 MHz, X = 0.3.
-     - Row resolution (error model, not built yet).
+     - Row resolution (model bench).
    * - R10
      - X drifts with temperature through the pair's re and rppd's +170 ppm/K, 0.5 C to 0.7 C after trim.
      - minor
-     - The error model is to take X(T) from the input-stage bench. The degeneration stays in rppd (C4).
-     - Row trim_error (error model, not built yet).
+     - The error model takes X at every point from the input stage's small-signal gain, scaled by the swing of a transient of the input stage and core at -40 C, 27 C and 85 C. The degeneration stays in rppd (C4).
+     - Row trim_error (model bench).
    * - R11
      - With the comparator pins swapped the lag reads 180 deg minus the lag, which is right at 27 C only.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the requirements,
      - The two comparators sit 0.2 V to 0.4 V apart in common mode, so any common-mode dependence of delay becomes reading error.
      - minor
      - Cascoded comparator tails.
-     - Row comparator_cm_delay (comparator bench, at most 0.5 ns over 0.7 V to 2.3 V; 0.31 ns at tt, 0.18 ns at slow_cold, 0.25 ns at fast_hot).
+     - Row comparator_cm_delay (comparator bench, at most 0.5 ns over 0.7 V to 2.3 V; 0.38 ns at tt, 0.26 ns at slow_cold, 0.29 ns at fast_hot).
    * - R13
      - Supply current was judged at typical only.
      - minor
@@ -85,8 +85,8 @@ The plan was reviewed before design work by reading it against the requirements,
    * - S1
      - The drive-amplitude lag of about 21 X^2 deg moves with the reference amplitude after the trim. The psr bench at tt read 91.79 deg at 100 mV and 91.98 deg at 105 mV (schematic core, before the couplers), 0.21 C for each 1 % of amplitude at 27 C, so a 5 % drift alone costs about 1 C.
      - serious
-     - The reference amplitude after trim is a stated input tolerance of the refp and refn ports. The error model is to carry it in the trim budget and set the allowed drift, lowering X if the total needs it.
-     - Row trim_error (error model, not built yet).
+     - The reference amplitude after trim is a stated input tolerance of the refp and refn ports. The error model prints the reading's largest shift for 1 % of amplitude after the trim at each corner (amplitude_cost_c_per_pct), from which the port table states the allowed drift. X is not lowered.
+     - Row trim_error (model bench).
    * - S2
      - AC coupling holds the input bases low while their collectors rise in a 1 us ramp, or when the reference's DC level falls from 1.65 V to 0 V, so VCE passes 1.6 V.
      - serious
@@ -95,17 +95,17 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C1
      - The error after a one-point trim had not been measured on the transistors at any corner or mismatch sample.
      - serious
-     - A trim bench runs the whole analog chain, comparators included, at -40 C, 27 C and 85 C at the corner's supply and at 27 C at 3.0 V and 3.6 V, trimmed at 27 C and 3.3 V, and reads each lag through the reading law (model/reading_law.py, nf(T) and two systematic terms fitted on the typical schematic by ``make law-fit``).
-     - Rows trim_error_transistors (every corner, 1.32 C at worst, slow_cold) and trim_error_mismatch (20 samples at tt).
+     - A trim bench runs the whole analog chain, comparators included, at -40 C, 27 C and 85 C at the corner's supply and at 27 C at 3.0 V and 3.6 V, trimmed at 27 C and 3.3 V, and reads each lag through the reading law (model/reading_law.py, nf(T) and two systematic terms fitted on the typical design, extracted core, by ``make law-fit``).
+     - Rows trim_error_transistors (every corner, 1.34 C at worst, slow_cold) and trim_error_mismatch (20 samples at tt). Row trim_error (model bench, 20 samples at every corner).
    * - C2
      - With 20 mismatch samples the error after trim reached 4.6 C, then 3.3 C with the mended comparator: a DC offset between f and g of up to 11 mV times the core's even harmonics moves the mean of the rising and falling edges.
      - serious
      - A coupler cell (2 pF and 5 Mohm of rhigh to the input common mode) ahead of each comparator removes the DC difference, identically in both channels.
-     - Row trim_error_mismatch (0.88 C at worst over the 20 samples in the last CI run). Design failures, "Comparator offsets against the core's even harmonics".
+     - Row trim_error_mismatch (1.63 C at worst over the 20 samples, sample 11, with the comparators' 2.9 fF OTA capacitor, which changed every sample's draw; 0.88 C before it). Row trim_error with 20 samples at each corner (model bench). Design failures, "Comparator offsets against the core's even harmonics".
    * - C3
      - One odd source harmonic at -50 dBc at its worst phase moved the trimmed reading by 0.5 C to 0.7 C behind a low-pass of two real poles (3rd 3.9 dB, 5th 7.6 dB below the fundamental).
      - serious
-     - A fourth-order low-pass with a complex pair around an sg13_hv PMOS follower (3rd 21 dB, 5th 37 dB below the fundamental at tt). The sweep of harmonics 2 to 9 at four phases (``make harmonics``, doc/harmonics.rst) gives a sum of A_k of 0.070 C at -40 C and 0.112 C at 85 C with the final 87.4 kohm degeneration (X = 0.301 at tt); the earlier sweep with 80.3 kohm (X = 0.316) gave 0.073 C and 0.115 C.
+     - A fourth-order low-pass with a complex pair around an sg13_hv PMOS follower (3rd 21 dB, 5th 37 dB below the fundamental at tt). The sweep of harmonics 2 to 9 at four phases (``make harmonics``, doc/harmonics.rst) gives a sum of A_k of 0.067 C at -40 C and 0.108 C at 85 C with the final 87.4 kohm degeneration (X = 0.301 at tt) and the comparators' 2.9 fF OTA capacitor; the earlier sweep with 80.3 kohm (X = 0.316) gave 0.073 C and 0.115 C. The error model gives 0.092 C at 85 C, tt.
      - Row harmonics_worst_phase (the phase set worst at 85 C, every corner).
    * - C4
      - X drifts about -1000 ppm/K with rppd degeneration, and a part whose X differs from typical keeps part of that drift after trim. Degeneration in rhigh flattened the drift to -422 ppm/K but spread X from 0.22 to 0.40 across the corners.
@@ -116,17 +116,17 @@ The plan was reviewed before design work by reading it against the requirements,
      - The reading moves with the reference amplitude after trim, through the drive lag of about 21 X^2 deg.
      - minor
      - The allowed amplitude drift after trim is stated in the port table, from the psr bench's sensitivity at each corner. X is not lowered, because the resolution has no room.
-     - psr bench, figure amplitude_shift_c_per_pct. Open item reference_amplitude (error model).
+     - psr bench, figure amplitude_shift_c_per_pct. model bench, figure amplitude_cost_c_per_pct.
    * - C6
      - At slow_cold the comparator's first pole sat on its thick-oxide output inverter, and its 1:4 tail mirror had no degeneration.
      - minor
-     - A minimum thin-oxide first inverter, 0.1 V of rppd degeneration in the tail mirror, degenerated loads and 1:2 copies. The OTA node sets the first pole at every corner (0.67 MHz at tt, 0.54 MHz at slow_cold, 0.80 MHz at fast_hot), and the input noise fell from 118 to 64 nV/rtHz at f_ref, tt.
+     - A minimum thin-oxide first inverter, 0.1 V of rppd degeneration in the tail mirror, degenerated loads and 1:2 copies. The OTA node then set the first pole at every corner (0.67 MHz at tt, 0.54 MHz at slow_cold, 0.80 MHz at fast_hot, comparator bench before the OTA capacitor of C14, which lowered them to 0.47, 0.41 and 0.54 MHz), and the input noise fell from 118 to 64 nV/rtHz at f_ref, tt.
      - comparator bench (first_pole_mhz, inverter_pole_ratio), comparator_noise bench. Row comparator_cm_delay.
    * - C7
      - A delay difference between the two comparators that moves with temperature goes straight into the reading.
      - minor
-     - Edge delays per channel at -40 C, 27 C and 85 C and their difference over 20 mismatch samples (comparator_channels bench): the change of the difference from 27 C has a standard deviation of 0.09 C at -40 C and 0.11 C at 85 C. The trim bench prints the effect of the coupler and comparators as comparator_effect_c.
-     - comparator_channels bench. Row trim_error_mismatch.
+     - Edge delays per channel at -40 C, 27 C and 85 C and their difference over 20 mismatch samples (comparator_channels bench, run by hand before the comparator's 2.9 fF OTA capacitor): the change of the difference from 27 C has a standard deviation of 0.09 C at -40 C and 0.11 C at 85 C. The trim bench prints the effect of the coupler and comparators as comparator_effect_c.
+     - comparator_channels bench. Row trim_error_mismatch. The model bench takes each channel's mean edge delay at every corner and sample from its comparator run, and its comparator term is 0.04 deg to 0.05 deg at 27 C at the three corners.
    * - C8
      - At ff, 3.0 V, 85 C the Icarus co-simulation reported a time reversal of 1 ps and 6 ps and the top bench was voided.
      - minor
@@ -147,3 +147,28 @@ The plan was reviewed before design work by reading it against the requirements,
      - minor
      - ``make crossings`` runs each block's shortest bench and the whole-circuit benches at ss at -40 C and 85 C with 3.6 V, ff at -40 C and 85 C with 3.0 V, and ss and ff against their passives (doc/crossings.rst).
      - doc/crossings.rst. comparator_cm_delay misses its own 0.5 ns limit at ss, 3.6 V (open item).
+   * - C12
+     - The comparators' edge jitter is a good part of a 15.6 ns clock, so it randomises the counts, and each exclusive-or interval adds Tclk^2/6 of variance instead of averaging away with the clock ratio: 0.14 C rms at 85 C with one clock edge.
+     - serious
+     - phase_acc samples both comparators on both clock edges, so its step is half a period. The falling-edge samples are single flops, and every adder and count register is on the rising edge, because a falling-edge register ahead of the 24-bit sums had only 0.6 ns of slack at the slow corner.
+     - Rows logic_bench and logic_reset (logic bench). Rows flow_setup and flow_hold (flow bench). Row resolution (model bench).
+   * - C13
+     - The error model's drive lag, the first-order integration of the core's path 1 with X from the input stage's small-signal gain, gave 0.29 deg more lag than the transistors at -40 C, tt (agree bench).
+     - serious
+     - X is scaled to the swing of a transient of the input stage, core and couplers, and the integrated drive lag to that transient's own zero-crossing lag with the DC offsets taken off, at three temperatures of the corner's supply. The transient runs on the same circuit as the .ac, so a mismatch sample keeps its devices (design failures, sections on the drive lag and on mismatch samples).
+     - Row model_agreement (agree bench, every corner).
+   * - C14
+     - The comparators' own noise set 7.8 ns of the 9.7 ns edge jitter at ss, 3.0 V, 85 C, and the reading noise was 0.207 C rms in 1 ms there (model bench, before the fix).
+     - serious
+     - A 2.9 fF cap_cmim on the comparator's OTA node lowers its first pole to 0.41 MHz at slow_cold, 0.47 MHz at tt and 0.54 MHz at fast_hot, inside the plan's 0.4 MHz to 1 MHz (comparator bench), and with it the noise bandwidth. The model bench then read 0.174 C rms at slow_cold, and 0.172 C rms in the CI run of commit c95c652.
+     - Row resolution (model bench). Row comparator_cm_delay, whose spread grew to 0.38 ns at tt and to 0.63 ns to 0.68 ns at three crossings (open item).
+   * - C15
+     - With 64 MHz / f_ref near a ratio of small integers the edges fall on few clock phases, and the counting error stops averaging.
+     - minor
+     - The datasheet states the clock ratio as an operating condition. The clock-ratio record shows 0.93 C rms at 354.0 and 0.48 C rms at 354.5 against 0.15 C rms at 354.618, with the jitter estimated at 85 C, tt.
+     - ``make model-records`` (doc/model_records.rst).
+   * - C16
+     - The coupler's phase lead of about 5 deg follows its rhigh bias resistors (-2300 ppm/K), and cancels only while both channels have one.
+     - minor
+     - Both comparators sit behind identical couplers. A planted fault that wires the signal comparator past its coupler fails the model's agreement with the transistors.
+     - Fault signal_coupler_bypassed (row model_agreement).

@@ -1,0 +1,476 @@
+padphasetemp datasheet
+======================
+
+padphasetemp is a microwatt on-die temperature sensor IP for IHP SG13G2. Its sensing element is a translinear all-pass filter, the signal-differencing current-tunable phase shifter, driven by a sine at the fixed reference frequency f_ref. The filter's corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) follows absolute temperature. An input stage turns the sine into a differential current drive, two comparators square the filter's input and output, and the phase_acc logic counts the time between their edges against a 64 MHz clock. One reading at 27 C trims the part, and the reading law turns every later lag into temperature. The sensor runs from a 3.0 V to 3.6 V supply over -40 C to 85 C and is specified to read within 2 C after the trim.
+
+Each figure below names its run and its source, which is the model, the schematic or the extracted layout. In the whole-circuit benches allpass_core and bias_mirrors are simulated from their extracted layout and the input stage, couplers and comparators from their schematics. This mix is called "extracted core" below.
+
+Block diagram
+-------------
+
+::
+
+    refp --> input_stage --a,b--+----------------------> allpass_core --f,g--> coupler --> comparator (sig) --> cmp_sig --+
+    (sine)                      +--> coupler --> comparator (ref) --> cmp_ref ---------------------------------------------+
+    iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases       clk --> phase_acc --> phase_count, period_count, done, error
+
+The reference comparator senses a and b at the core's own input, so every lag ahead of the core is common to both channels and cancels. The core's DC gain from (a, b) to (f, g) is +1, and f drives the signal comparator's plus input. Each comparator sees its input through an identical coupler, which removes the DC difference between its two inputs. An offset left there would combine with the even harmonics of the drive and move the mean of the rising and falling edges.
+
+Ports
+-----
+
+The analog top cell is padphasetemp (spice/padphasetemp.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - analog supply, 3.0 V to 3.6 V
+   * - vddd
+     - supply
+     - comparator output stages, 1.08 V to 1.32 V
+   * - vss
+     - ground
+     -
+   * - iref
+     - input
+     - 1.000 uA pushed into the pin from vdd
+   * - refp
+     - input
+     - reference sine on 1.65 V through 10 kohm, low-passed and AC-coupled inside
+   * - refn
+     - input
+     - the sine's DC level through the same impedance, not connected inside (the input stage matches its impedance with a capacitor)
+   * - cmp_ref
+     - output
+     - reference comparator, 1.2 V logic level
+   * - cmp_sig
+     - output
+     - signal comparator, 1.2 V logic level
+
+phase_acc (rtl/phase_acc.sv) counts on both edges of clk, so its quantisation step is half a clock period (7.8 ns).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 8 62
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk
+     - input
+     - 1
+     - 64 MHz
+   * - rst_n
+     - input
+     - 1
+     - asynchronous reset, active low
+   * - start
+     - input
+     - 1
+     - a rising edge arms a measurement, held for at least 2 clocks
+   * - window
+     - input
+     - 8
+     - reference periods per measurement, 0 means 256
+   * - cmp_ref, cmp_sig
+     - input
+     - 1
+     - comparator outputs, sampled on both clock edges, each through two flops
+   * - busy
+     - output
+     - 1
+     - armed or counting
+   * - done
+     - output
+     - 1
+     - measurement ended, counts valid until the next start
+   * - error
+     - output
+     - 1
+     - edge counts of the two channels differ by more than one, or no edge for 1024 clocks
+   * - phase_count
+     - output
+     - 24
+     - half clock periods with cmp_ref XOR cmp_sig high over the window
+   * - period_count
+     - output
+     - 24
+     - half clock periods in the window
+
+Both counts are in half clock periods (7.8 ns), two for each clock, so the lag formula is the same as with one edge. The falling-edge samples are single flops, retimed to the rising edge before any logic sees them, and every adder and count register is on the rising edge. The window opens on a rising edge of cmp_ref, resolved to half a clock, and lasts ``window`` reference periods. Each channel ignores a second edge within 16 clocks of an accepted one. The lag is 180 x phase_count / period_count in degrees. Both comparator edges are counted, so comparator offsets cancel to first order. A window of 192 periods takes 1.06 ms. A reading with error asserted must be discarded.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Condition
+     - Value
+     - Note
+   * - vdd
+     - 3.0 V to 3.6 V
+     - 3.3 V at the trim
+   * - vddd
+     - 1.08 V to 1.32 V
+     -
+   * - Temperature
+     - -40 C to 85 C
+     - 27 C at the trim
+   * - iref
+     - 1.000 uA
+     - held constant after the trim
+   * - Reference sine at refp
+     - 100 mV peak on 1.65 V
+     - source impedance 10 kohm on refp and refn
+   * - Reference frequency f_ref
+     - 64 MHz / 354.618 = 180.48 kHz
+     - held constant after the trim
+   * - Reference harmonics
+     - below -50 dBc
+     -
+   * - Reference amplitude after the trim
+     - within 0.8 % of its value at the trim
+     -
+   * - clk
+     - 64 MHz
+     - vddd logic levels
+
+f_ref is the extracted core's small-signal f0 at 27 C (180.63 kHz, ac bench at tt, extracted core, run on 2026-12-25), rounded so that 64 MHz / f_ref = 354.618. Its fractional part near 0.618 spreads the clock's phase evenly over the comparator edges, so the quantisation averages out over a window. 64 MHz / f_ref must stay away from ratios of small integers, because near such a ratio the clock meets the edges at only a few phases and the counts no longer average.
+
+The reading law assumes that iref, which sets If, and f_ref, which sets w, keep their values from the trim. A relative change e of either moves the reading by about e T, which is 0.36 C for 0.1 % at 85 C (from the reading law, model). When f_ref is divided from the 64 MHz clock, the clock's own drift enters the same way.
+
+The amplitude limit holds the drive lag near its value at the trim. The large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which grows with the amplitude. The psr bench reads a reading shift of 0.199 C for each 1 % of amplitude at 27 C at tt, 0.139 C at slow_cold and 0.210 C at fast_hot (extracted core). Over the whole temperature and supply range the error model's largest shift is 0.188 C, 0.123 C and 0.250 C for each 1 % (amplitude_cost_c_per_pct). Both come from the CI run of commit c95c652. The error budget allows 0.2 C for the amplitude, so the drift must stay within 0.8 %.
+
+Supply current
+--------------
+
+The specification's limit is 20 uA at every corner, and its budget is about 10 uA. The table gives the average current of each block from vdd and vddd together, with the sine running. Each sink current of bias_mirrors enters through the supply pin of the block that it biases and is counted there, so the core's figure contains If and I1 and each comparator's figure its own bias. bias_mirrors has no supply pin, and its figure is iref alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Block
+     - Budget (uA)
+     - tt (uA)
+     - slow_cold (uA)
+     - fast_hot (uA)
+   * - allpass_core
+     - 4.0
+     - 3.00
+     - 3.00
+     - 3.01
+   * - bias_mirrors (iref)
+     - 2.0
+     - 1.00
+     - 1.00
+     - 1.00
+   * - input_stage
+     - 1.0
+     - 1.80
+     - 1.80
+     - 1.81
+   * - comparator (ref)
+     - 1.5
+     - 3.56
+     - 3.42
+     - 4.16
+   * - comparator (sig)
+     - 1.5
+     - 3.56
+     - 3.42
+     - 4.18
+   * - Total
+     - 10.0
+     - 12.92
+     - 12.64
+     - 14.15
+   * - of the total, from vddd
+     -
+     - 2.18
+     - 1.91
+     - 3.38
+
+The figures come from the supply bench (benches/supply.sp), extracted core, on the circuit of commit c95c652, run on 2026-12-25 at each corner by ``signoff sim signoff/padphasetemp.toml supply --corner CORNER --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The total agrees with the top bench's idd_ua in the CI run of the same commit (12.92 uA at tt, 12.64 uA at slow_cold and 14.14 uA at fast_hot) within 0.1 %.
+
+The total is 2.9 uA over the budget at tt and stays within the limit. Each comparator draws 3.56 uA against 1.5 uA, because its 1:2 output copies and first inverter carry more current for noise and speed. The input stage draws 1.80 uA against 1.0 uA, because of its follower and the follower's PMOS mirror. The core draws 3.0 uA (If and I1) against 4.0 uA, because its cascode gates sit on vdd and need no bias branch.
+
+Reading law
+-----------
+
+The reading law (model/reading_law.py) inverts tan(phi / 2) = w / w0(T) with w0 proportional to 1 / (nf(T) T), where phi is the lag and nf(T) = 1.018 (1 + 1.5e-4 (T - 300.15 K)) is the kit's emission coefficient. The trim reading phi_trim fixes w / w0 for the part::
+
+    k = tan(phi_trim / 2) / (nf(300.15 K) x 300.15 K)
+
+A lag phi then gives the ideal temperature Ti as the positive root of nf(Ti) Ti = tan(phi / 2) / k. A correction, quadratic in d = Ti - 300.15 K, carries the systematic terms of the typical design (drive lag, base currents, comparator delays)::
+
+    reading = 27 C + d + a d + b d^2
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Constant
+     - Value
+     - Source
+   * - a
+     - 0.016789
+     - law fit, trim bench at tt, extracted core
+   * - b
+     - 1.1997e-4 /K
+     - law fit, trim bench at tt, extracted core
+
+``make law-fit`` runs the trim bench at tt, extracted core, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-25, on the circuit with the comparators' 2.9 fF OTA capacitor, the lags run from 76.97 deg at -40 C through 91.76 deg at 27 C to 102.05 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit.
+
+Trim
+----
+
+Each part is trimmed once, at 27 C and 3.3 V, with iref, the reference sine and the clock as in operation.
+
+1. Hold the part at 27 C and vdd at 3.3 V until it has settled.
+2. Run 16 measurements with a window of 192 periods, and discard any that ends with error asserted.
+3. Store the mean of the 16 lags, 180 x phase_count / period_count each, as phi_trim.
+
+phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.032 C rms at tt, 0.037 C rms at slow_cold and 0.031 C rms at fast_hot (model bench, CI run of commit c95c652), and trim_error carries three times that. In operation each reading is one window of 192 periods, read through the reading law with phi_trim, a and b.
+
+The part's temperature at the trim must be known. An error in it reappears in every reading, scaled by T / 300.15 K (from the reading law, model).
+
+Error model
+-----------
+
+The error model (model/error_model.py) gives the lag of the whole chain at every temperature and supply of a corner and mismatch sample, and reads it through the reading law with that part's own trim reading. Its parameters come from block runs that the model bench (model/bench.py) makes at the same corner and sample, each a plain ngspice deck in model/decks/ on the run's models and cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Block run
+     - Analysis
+     - Parameter
+   * - chain
+     - .op and .ac at k f_ref (k = 1 to 9) of the analog top, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and 3.0 V, 3.3 V and 3.6 V
+     - the core's lag and gain, the input stage's gain, both at every harmonic, and the comparators' drive and common modes
+   * - chain noise
+     - .noise at both comparator inputs, -40 C, 27 C and 85 C at the corner's supply
+     - noise of the input stage, core and couplers
+   * - drive
+     - transient of the input stage with the core and couplers as load, -40 C, 27 C and 85 C
+     - the large-signal swing X and the core's zero-crossing lag
+   * - comparators
+     - transient of both comparators behind their couplers, at the channel's common mode and swing, at the three temperatures and at 27 C at the other two supplies
+     - mean of the rising and falling delays of each channel
+   * - comparator noise
+     - .noise of each comparator at its trip point
+     - input-referred noise and the first stage's response
+   * - mirror noise
+     - .noise of the If sink with the core's tail voltage on it
+     - If noise over a window
+
+The lag at temperature T and supply V is the sum of four terms::
+
+    lag = phi_core + s(T) D(tan(phi_core / 2), X) + 360 f_ref (d_sig - d_ref) + h sum_k Im(c_k exp(j psi_k))
+
+phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the difference of the two channels' mean edge delays. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
+
+The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
+
+The reading noise of one window of 192 periods (resolution_c_rms) is estimated from .noise and is not a transient noise simulation. The noise at each comparator input is referred back through the comparator's first stage. The input stage's noise reaches both comparators, the signal comparator a lag later through the all-pass, and it cancels near f_ref. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least.
+
+The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.188 C, 0.123 C and 0.250 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the CI run of commit c95c652.
+
+Results
+-------
+
+Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff run`` in the clean-clone CI run of commit c95c652 on 2026-12-25. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 12 12 26
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Bench, source
+   * - function_typ (deg)
+     - 88 to 92
+     - 91.84
+     -
+     -
+     - top, extracted core
+   * - function (deg)
+     - at most 10
+     - 1.84
+     - 6.05
+     - 3.77
+     - top, extracted core
+   * - supply_current (uA)
+     - at most 20
+     - 12.92
+     - 12.64
+     - 14.14
+     - top, extracted core
+   * - supply_shift (C/V)
+     - at most 0.5
+     - 0.076
+     - 0.101
+     - 0.088
+     - psr, extracted core
+   * - phase_slope (deg/K)
+     - at least 0.15
+     - 0.207
+     - 0.208
+     - 0.203
+     - ac, extracted core
+   * - gain_high, gain_low (dB)
+     - within 1
+     - -0.042, -0.251
+     - -0.038, -0.341
+     - -0.053, -0.217
+     - ac, extracted core
+   * - npn_vce, headroom (V)
+     - at most 1.6, at least 0.25
+     - 0.95, 0.32
+     - 1.08, 0.35
+     - 0.83, 0.30
+     - dc, extracted core
+   * - startup_vce (V)
+     - at most 1.6
+     - 1.21
+     - 1.25
+     - 1.25
+     - startup, extracted core
+   * - trim_error (C), nominal and worst of 20 samples
+     - at most 2
+     - 0.16, 0.68
+     - 1.39, 1.73
+     - 1.32, 1.95
+     - model
+   * - resolution (C rms)
+     - at most 0.2
+     - 0.149
+     - 0.172
+     - 0.146
+     - model, estimated from .noise
+   * - model_agreement (deg)
+     - at most 0.2
+     - 0.163
+     - 0.128
+     - 0.163
+     - agree, model against extracted core
+   * - logic_bench, logic_reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - logic, Icarus
+   * - flow_violations, flow_setup, flow_hold
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 4.214 ns, 0.108 ns
+     -
+     -
+     - flow, OpenROAD at its slow and fast corners
+   * - core_phase_slope (deg/K)
+     - at least 0.15
+     - 0.206
+     - 0.207
+     - 0.202
+     - core, extracted
+   * - trim_error_transistors (C)
+     - at most 2
+     - 0.03
+     - 1.34
+     - 1.15
+     - trim, extracted core
+   * - trim_error_mismatch (C), 20 samples
+     - at most 2
+     - 1.63
+     -
+     -
+     - trim, extracted core
+   * - harmonics_worst_phase (C)
+     - at most 2
+     - 0.05
+     - 1.34
+     - 1.15
+     - trim, extracted core
+   * - if_output_resistance (Gohm)
+     - at least 1.5
+     - 7.5
+     - 10.3
+     - 4.1
+     - bias_mirrors, extracted
+   * - comparator_cm_delay (ns)
+     - at most 0.5
+     - 0.38
+     - 0.26
+     - 0.29
+     - comparator, schematic
+
+The stretch goal of 1 C after trim is missed: 1.95 C for the model with mismatch at fast_hot, and 1.34 C for the chain's transistors at slow_cold. comparator_cm_delay reaches 0.63 ns to 0.68 ns at three crossings of the ranges (ss at 3.6 V, and ff against its worst-case passives), which the crossings record lists. Both are on the open list.
+
+The trim bench's transient of the whole chain and the model agree on the error after trim: 1.34 C against 1.39 C at slow_cold and 1.15 C against 1.32 C at fast_hot, the model's figures including three standard deviations of the trim reading's noise and the whole temperature and supply range.
+
+Curves
+------
+
+Lag over temperature at each corner's process and supply, the error model's lag (line) beside the trim bench's transient of the whole chain (dots), from the CI run of commit c95c652:
+
+.. image:: lag_temperature.png
+
+Error after trim from the error model at each corner's supply, nominal (thick) and each of the 20 mismatch samples (thin), from the same run. The three standard deviations of the trim reading's noise that trim_error adds are not drawn:
+
+.. image:: trim_error.png
+
+Reading noise of one window against its length at 85 C, tt, with counting on both clock edges and on the rising edge only (``make model-records``, model, estimated from .noise):
+
+.. image:: model_noise_window.png
+
+The same record gives the error at tt in 5 C steps from -40 C to 85 C at 3.0 V, 3.3 V and 3.6 V, and the reading noise against the clock ratio (doc/model_records.rst). The reading noise at 64 MHz / f_ref = 354.618 is 0.151 C rms at 85 C, against 0.93 C rms at 354.0 and 0.48 C rms at 354.5.
+
+Layout
+------
+
+allpass_core and bias_mirrors are drawn by layout/apcore.tcl, a Magic script for this core. Every npn is four units of the kit's npn13G2 cell in cross-coupled quads (Q1 with Q2, Q3 with Q4, Q9 with Q10, Q7 with Q5, Q8 with Q6), with a tied dummy at each row end, beside the two 2 pF halves of C. The mirror devices are split into 10 um fingers, and the reference and If branches are interdigitated. Substrate ties sit between the rows. The core is 185.8 um by 47.2 um and the mirrors 90.5 um by 149.3 um.
+
+.. image:: apcore.png
+
+signoff/apcore.toml judges the drawn cells alone: DRC, LVS, the extracted core's phase slope, and two of the kit's rules measured by drc/kit_rules.py (LU.b, the largest distance from an N+ area outside a well to a substrate tie, and the wide-metal spacing). In the whole-circuit benches the drawn cells are simulated from their extracted netlists, with selft=0 put back on every npn13G2, because Magic's extraction drops it. The estimated wire loads of 10 fF stay on the nets between blocks, whose wiring is not drawn yet. The input stage, couplers and comparators are not drawn.
+
+Changes from the published circuit
+----------------------------------
+
+The circuit is Figure 1 of B. Srisuchinwong, "A Signal-Differencing Wide-Frequency Current-Tunable Phase Shifter" (Sections II and III), carried from discrete parts at hundreds of microamps to IHP SG13G2 at a few microamps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Change
+     - Reason
+   * - npn13G2 at 0.125 uA to 0.25 uA per unit in place of discrete npns at 100 uA, each npn four unit instances
+     - The core then draws 3.0 uA (supply bench at tt, extracted core). The kit's mismatch is 10 % of area for each instance, whatever its size, so four units are used.
+   * - C is a 4 pF cap_cmim, two 2 pF halves in anti-parallel, in place of 0.01 uF
+     - f0 sits near 180 kHz at If = 1 uA, and D and E see equal plate parasitics.
+   * - sg13_hv NMOS cascodes with their gates on vdd on the collectors of Q9 and Q10
+     - Those collectors would otherwise see three VBE, more than the npn's 1.6 V at -40 C.
+   * - Degenerated, cascoded sg13_hv NMOS mirrors in place of Wilson mirrors, with 0.1 V of rppd degeneration and a long cascode on If
+     - The degeneration reduces the effect of threshold mismatch, which the trim cannot remove. The long cascode keeps If's output resistance above 1.5 Gohm (4.1 Gohm at fast_hot, bias_mirrors bench, extracted, CI run of 2026-12-25), because the supply moves the reading through If. A resistor in the reference branch biases the cascodes, so no bias branch is needed.
+   * - The core's input common mode is referred to vdd (vdd - 2 VBE - 0.31 V)
+     - Every npn voltage then follows VBE and not the supply.
+   * - A companding input stage: a fourth-order low-pass around an sg13_hv PMOS follower, AC coupling with base bias and clamps, and an rppd-degenerated pair with diode loads
+     - The sine becomes a current swing X = 0.30 (input_stage bench at tt, schematic, 2026-12-25), so that the log-domain core sees tanh(u) = X and not the sine's volts. The low-pass rejects the source's harmonics, and the clamps hold every npn below 1.6 V in a fast ramp or a step of the reference's DC level (startup bench, extracted core, CI run of 2026-12-25).
+   * - PMOS-input comparators behind identical couplers, and the phase_acc logic
+     - They turn the lag into a number on the chip, and the couplers remove the DC offsets that would otherwise meet the drive's even harmonics.
+   * - A reading law with the kit's nf(T) and a fitted correction in place of the plain arctangent law
+     - The plain law leaves out nf(T) and reads 2.3 C low at -40 C and 3.1 C high at 85 C after a one-point trim, before the base currents and the drive lag are counted (model).
