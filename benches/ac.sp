@@ -17,6 +17,7 @@ rsrcn srcn refn 10k
 x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
 
 .control
+set num_threads=1
 set gain_max = -100
 set gain_min = 100
 set dc_sign = 1

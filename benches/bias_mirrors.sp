@@ -13,6 +13,7 @@ vibuf ibuf 0 1.0
 x1 0 iref tailf tail1 tailin rep ibr ibs ibuf bias_mirrors
 
 .control
+set num_threads=1
 op
 let if_ua = -i(vtailf) * 1e6
 let i1_ua = -i(vtail1) * 1e6

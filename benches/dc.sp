@@ -21,6 +21,7 @@ x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
 .include npn_vce.inc
 
 .control
+set num_threads=1
 let t_end = 8 * tref
 let settled = 4 * tref
 tran 5n $&t_end

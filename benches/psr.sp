@@ -21,6 +21,7 @@ rsrcn srcn refn 10k
 x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
 
 .control
+set num_threads=1
 save v(cmp_ref) v(cmp_sig)
 set threshold = "$&half_vddd"
 

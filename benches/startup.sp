@@ -32,6 +32,7 @@ x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
 .include npn_vce.inc
 
 .control
+set num_threads=1
 set vce_max = -10
 
 * cases 1 to 12: supply ramps with the reference current early (1), late (2) or absent (3)

@@ -58,6 +58,7 @@ cwcmpsig cmp_sig 0 10f
 + i(vpdcmpref) i(vpdcmpsig) v(cmp_ref) v(cmp_sig)
 
 .control
+set num_threads=1
 let t_end = 8 * tref
 let t_open = 4 * tref
 tran 5n $&t_end

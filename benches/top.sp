@@ -87,6 +87,7 @@ bperiod period_n 0 v =
 .save v(phase_n) v(period_n) v(error_v) v(done_v) v(kelvin) i(vdd) i(vddd) v(cmp_ref) v(cmp_sig)
 
 .control
+set num_threads=1
 tran 10n $&tstop
 let last = length(time) - 1
 let phase_count = v(phase_n)[last]

@@ -43,6 +43,7 @@ rsrcn srcn refn 10k
 x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
 
 .control
+set num_threads=1
 save v(cmp_ref) v(cmp_sig) v(x1.a) v(x1.b) v(x1.f) v(x1.g)
 set threshold = "$&half_vddd"
 * the run ends a period after the last edge read, so a lag past 180 deg still finds its edge
@@ -61,7 +62,7 @@ if fit_runs > 0.5
   set temps = ( $temps -20 0 50 70 )
   set supplies = ( $supplies $vc $vc $vc $vc )
 end
-let off_trim = abs(vdd_corner - 3.3) > 1e-6
+let off_trim = abs(vdd_corner - 3.3) gt 1e-6
 if off_trim
   set names = ( $names trim )
   set temps = ( $temps 27 )

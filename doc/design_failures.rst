@@ -98,3 +98,8 @@ Mismatch samples of the error model
 -----------------------------------
 
 The first CI run of the model bench with 20 mismatch samples at each corner gave errors after trim of 85 C and 545 C in two samples and no figure in six others. The analog top's comparators were part of the chain run, and at a balanced operating point their high-gain input loaded the couplers in .ac, or the operating point failed. The drive transient ran in a netlist of its own, so a sample's input stage and core there were other devices than in the chain run. The chain run now holds the input stage, core and couplers without the comparators, and its .op, .ac, .noise and drive transient all run on one circuit. A few samples then still read up to 3.2 C at tt, because the drive transient read the zero crossings of a and b and of f and g with their DC offsets, up to 16 mV at the core output against 16 mV of swing, and an offset meets the drive's even harmonics and moves the mean of the two edges, as it did before the couplers. The transient now takes each signal's mean off first, as the couplers do, and that sample reads 0.36 C. One sample of the trim bench at tt and one of the model bench failed their operating point after the comparator change. A shunt of 1 Tohm from every node to ground (rshunt), in place of 10 Tohm, lets them converge and moved the lag of that trim sample by 0.01 deg against a larger gmin. It also moved supply_shift at tt from 0.056 C/V to 0.076 C/V, which is 0.0025 deg of lag between 3.0 V and 3.6 V. In the operating point of the psr deck at tt no node moved by more than 0.4 mV between the two shunts, the largest being the input stage's base-bias nodes behind their 3.9 Mohm, so no node of the circuit is held by the shunt alone.
+
+Agree bench time-out under a full CI load
+-----------------------------------------
+
+In a clean-clone CI run of 2026-12-25 the agree bench's transient of the whole chain had not finished after signoff's 10 minutes at any of the three corners, so model_agreement had no value and the coupler fault that it guards could catch nothing. Alone on the machine the same bench takes 3.1 minutes at tt, but ngspice used about two cores for it (5.5 minutes of processor time), because the trim deck that it reuses, and the ac, bias_mirrors, dc, psr, startup, supply and top decks, did not set num_threads=1 as the block decks did. With eight such runs at once the threads outnumbered the cores. Every deck now sets num_threads=1. The agree bench at tt then takes 2.9 minutes on one core and prints the same lags to the last digit (0.1632 deg), and the trim bench at tt the same lags as in that CI run. The same review found that ``let off_trim = abs(vdd_corner - 3.3) > 1e-6`` in the trim deck wrote an empty file named 1e-6, because ngspice reads ``>`` in a let line as a redirection. It still gave the right answer, since the difference alone is zero only at 3.3 V, and it now reads ``gt``.
