@@ -148,7 +148,7 @@ f_ref is the extracted core's small-signal f0 at 27 C (180.63 kHz, ac bench at t
 
 The reading law assumes that iref, which sets If, and f_ref, which sets w, keep their values from the trim. A relative change e of either moves the reading by about e T, which is 0.36 C for 0.1 % at 85 C (from the reading law, model). When f_ref is divided from the 64 MHz clock, the clock's own drift enters the same way.
 
-The amplitude limit holds the drive lag near its value at the trim. The large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which grows with the amplitude. The psr bench reads a reading shift of 0.199 C for each 1 % of amplitude at 27 C at tt, 0.139 C at slow_cold and 0.210 C at fast_hot (extracted core). Over the whole temperature and supply range the error model's largest shift is 0.188 C, 0.123 C and 0.250 C for each 1 % (amplitude_cost_c_per_pct). Both come from the CI run of commit c95c652. The error budget allows 0.2 C for the amplitude, so the drift must stay within 0.8 %.
+The amplitude limit holds the drive lag near its value at the trim. The large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which grows with the amplitude. The psr bench reads a reading shift of 0.199 C for each 1 % of amplitude at 27 C at tt, 0.139 C at slow_cold and 0.210 C at fast_hot (extracted core). Over the whole temperature and supply range the error model's largest shift is 0.188 C, 0.123 C and 0.250 C for each 1 % (amplitude_cost_c_per_pct). Both come from the CI run of commit 2fd5b16. The error budget allows 0.2 C for the amplitude, so the drift must stay within 0.8 %.
 
 Supply current
 --------------
@@ -200,7 +200,7 @@ The specification's limit is 20 uA at every corner, and its budget is about 10 u
      - 1.91
      - 3.38
 
-The figures come from the supply bench (benches/supply.sp), extracted core, on the circuit of commit c95c652, run on 2026-12-25 at each corner by ``signoff sim signoff/padphasetemp.toml supply --corner CORNER --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The total agrees with the top bench's idd_ua in the CI run of the same commit (12.92 uA at tt, 12.64 uA at slow_cold and 14.14 uA at fast_hot) within 0.1 %.
+The figures come from the supply bench (benches/supply.sp), extracted core, on commit 2fd5b16, run on 2026-12-25 at each corner by ``signoff sim signoff/padphasetemp.toml supply --corner CORNER --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The total agrees with the top bench's idd_ua in the CI run of the same commit (12.92 uA at tt, 12.64 uA at slow_cold and 14.14 uA at fast_hot) within 0.1 %.
 
 The total is 2.9 uA over the budget at tt and stays within the limit. Each comparator draws 3.56 uA against 1.5 uA, because its 1:2 output copies and first inverter carry more current for noise and speed. The input stage draws 1.80 uA against 1.0 uA, because of its follower and the follower's PMOS mirror. The core draws 3.0 uA (If and I1) against 4.0 uA, because its cascode gates sit on vdd and need no bias branch.
 
@@ -229,7 +229,7 @@ A lag phi then gives the ideal temperature Ti as the positive root of nf(Ti) Ti 
      - 1.1997e-4 /K
      - law fit, trim bench at tt, extracted core
 
-``make law-fit`` runs the trim bench at tt, extracted core, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-25, on the circuit with the comparators' 2.9 fF OTA capacitor, the lags run from 76.97 deg at -40 C through 91.76 deg at 27 C to 102.05 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit.
+``make law-fit`` runs the trim bench at tt, extracted core, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-25, on the circuit with the comparators' 2.9 fF OTA capacitor, the lags run from 76.97 deg at -40 C through 91.76 deg at 27 C to 102.05 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit. The shunt from every node to ground (ngspice's rshunt), lowered from 10 Tohm to 1 Tohm after that fit (design failures, mismatch samples of the error model), lowers the typical lags by up to 0.004 deg: ``make law-fit`` on commit 2fd5b16 gives a = 0.0167923 and b = 1.17607e-4 /K, with lags of 76.97 deg, 91.75 deg and 102.05 deg at -40 C, 27 C and 85 C. Through the reading law the two pairs of constants differ by at most 0.011 C over lags of 76.5 deg to 102.5 deg (computed from the law with both pairs). The stored constants, with which every figure here was run, are kept.
 
 Trim
 ----
@@ -240,7 +240,7 @@ Each part is trimmed once, at 27 C and 3.3 V, with iref, the reference sine and 
 2. Run 16 measurements with a window of 192 periods, and discard any that ends with error asserted.
 3. Store the mean of the 16 lags, 180 x phase_count / period_count each, as phi_trim.
 
-phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.032 C rms at tt, 0.037 C rms at slow_cold and 0.031 C rms at fast_hot (model bench, CI run of commit c95c652), and trim_error carries three times that. In operation each reading is one window of 192 periods, read through the reading law with phi_trim, a and b.
+phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.032 C rms at tt, 0.037 C rms at slow_cold and 0.031 C rms at fast_hot (model bench, CI run of commit 2fd5b16), and trim_error carries three times that. In operation each reading is one window of 192 periods, read through the reading law with phi_trim, a and b.
 
 The part's temperature at the trim must be known. An error in it reappears in every reading, scaled by T / 300.15 K (from the reading law, model).
 
@@ -285,12 +285,12 @@ The error after trim is the reading less the temperature at each of the 21 point
 
 The reading noise of one window of 192 periods (resolution_c_rms) is estimated from .noise and is not a transient noise simulation. The noise at each comparator input is referred back through the comparator's first stage. The input stage's noise reaches both comparators, the signal comparator a lag later through the all-pass, and it cancels near f_ref. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least.
 
-The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.188 C, 0.123 C and 0.250 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the CI run of commit c95c652.
+The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.188 C, 0.123 C and 0.250 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the CI run of commit 2fd5b16.
 
 Results
 -------
 
-Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff run`` in the clean-clone CI run of commit c95c652 on 2026-12-25. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
+Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff run`` in the clean-clone CI run of commit 2fd5b16 on 2026-12-25. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +424,7 @@ The trim bench's transient of the whole chain and the model agree on the error a
 Curves
 ------
 
-Lag over temperature at each corner's process and supply, the error model's lag (line) beside the trim bench's transient of the whole chain (dots), from the CI run of commit c95c652:
+Lag over temperature at each corner's process and supply, the error model's lag (line) beside the trim bench's transient of the whole chain (dots), from the CI run of commit 2fd5b16:
 
 .. image:: lag_temperature.png
 

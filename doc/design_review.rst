@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit c95c652 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
+The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +160,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C14
      - The comparators' own noise set 7.8 ns of the 9.7 ns edge jitter at ss, 3.0 V, 85 C, and the reading noise was 0.207 C rms in 1 ms there (model bench, before the fix).
      - serious
-     - A 2.9 fF cap_cmim on the comparator's OTA node lowers its first pole to 0.41 MHz at slow_cold, 0.47 MHz at tt and 0.54 MHz at fast_hot, inside the plan's 0.4 MHz to 1 MHz (comparator bench), and with it the noise bandwidth. The model bench then read 0.174 C rms at slow_cold, and 0.172 C rms in the CI run of commit c95c652.
+     - A 2.9 fF cap_cmim on the comparator's OTA node lowers its first pole to 0.41 MHz at slow_cold, 0.47 MHz at tt and 0.54 MHz at fast_hot, inside the plan's 0.4 MHz to 1 MHz (comparator bench), and with it the noise bandwidth. The model bench then read 0.174 C rms at slow_cold, and 0.172 C rms in the CI run of commit 2fd5b16.
      - Row resolution (model bench). Row comparator_cm_delay, whose spread grew to 0.38 ns at tt and to 0.63 ns to 0.68 ns at three crossings (open item).
    * - C15
      - With 64 MHz / f_ref near a ratio of small integers the edges fall on few clock phases, and the counting error stops averaging.

@@ -39,6 +39,15 @@ def transistor_lags(values):
     return dict(sorted(lags.items()))
 
 
+def finish(figure, axes, ylabel, path):
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m model.plots SIGNOFF_SPEC_FOLDER DOC_FOLDER")
@@ -68,21 +77,10 @@ def main():
     except (OSError, ValueError) as fault:
         sys.exit(f"plots: {fault}")
 
-    lag_axes.set_xlabel("temperature (C)")
-    lag_axes.set_ylabel("lag (deg)")
-    lag_axes.grid(True, alpha=0.3)
-    lag_axes.legend(fontsize=7)
-    lag_figure.tight_layout()
-    lag_figure.savefig(doc / "lag_temperature.png")
-
+    finish(lag_figure, lag_axes, "lag (deg)", doc / "lag_temperature.png")
     error_axes.axhline(2, color="grey", linestyle="--", linewidth=0.8)
     error_axes.axhline(-2, color="grey", linestyle="--", linewidth=0.8)
-    error_axes.set_xlabel("temperature (C)")
-    error_axes.set_ylabel("error after trim (C)")
-    error_axes.grid(True, alpha=0.3)
-    error_axes.legend(fontsize=7)
-    error_figure.tight_layout()
-    error_figure.savefig(doc / "trim_error.png")
+    finish(error_figure, error_axes, "error after trim (C)", doc / "trim_error.png")
 
 
 if __name__ == "__main__":

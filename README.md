@@ -12,7 +12,7 @@ The reference comparator senses a and b at the core's own input, so every lag ah
 
 ## Results
 
-Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The figures come from `signoff run` in `.ci/run` on a clean clone of main on 2026-12-25 (commit c95c652, 27.9 minutes). In the whole-circuit benches allpass_core and bias_mirrors are simulated from their extracted layout and the input stage, couplers and comparators from their schematics (source "extracted core"). The model rows come from the error model, whose parameters are block runs on the same netlists at the same corner and sample.
+Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The figures come from `signoff run` in `.ci/run` on a clean clone of main on 2026-12-25 (commit 2fd5b16, 38.7 minutes). In the whole-circuit benches allpass_core and bias_mirrors are simulated from their extracted layout and the input stage, couplers and comparators from their schematics (source "extracted core"). The model rows come from the error model, whose parameters are block runs on the same netlists at the same corner and sample.
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source | Status |
 |---|---|---|---|---|---|---|
@@ -58,14 +58,14 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | netlists the leaf cells, compiles phase_acc for d_cosim, draws the core and extracts it | 1 minute |
-| `make sim` | runs the whole circuit with phase_acc at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 3 to 4 minutes, silent until the end |
+| `make sim` | runs the whole circuit with phase_acc at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 4 minutes, silent until the end |
 | `make logic-tb` | runs the self-checking phase_acc testbench in Icarus | 30 seconds |
 | `make flow` | runs phase_acc through the kit's OpenROAD flow in build/flow | 3 minutes |
-| `make law-fit` | fits the reading law's correction on the typical design | 5 minutes |
-| `make harmonics` | runs each source harmonic alone at four phases and writes doc/harmonics.rst and benches/harmonics_worst.inc | 7 minutes |
+| `make law-fit` | fits the reading law's correction on the typical design | 6 minutes |
+| `make harmonics` | runs each source harmonic alone at four phases and writes doc/harmonics.rst and benches/harmonics_worst.inc | 7 minutes, timed before every deck ran on one ngspice thread |
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
-| `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes |
-| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 28 minutes |
+| `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
+| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 39 minutes, most of it in signoff run |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
 | `.ci/run` | installs what it needs, then `make test` | |
 
