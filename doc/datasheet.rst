@@ -379,7 +379,7 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - 0, 4.214 ns, 0.108 ns
      -
      -
-     - flow, OpenROAD at its slow and fast corners
+     - flow, OpenROAD at its slow and fast corners (routed; the flow's own make lvs fails as installed and is not run)
    * - core_phase_slope (deg/K)
      - at least 0.15
      - 0.206
