@@ -12,11 +12,10 @@ TEMPS = (-40.0, 27.0, 85.0)
 TRIM_DECK = ROOT / "benches/trim.sp"
 
 
-def transient_deck(header, netlist):
-    """The trim bench's deck without harmonics or supply points, on this run's models and cells."""
+def transient_deck(header, netlist, options):
+    """The trim bench's deck without harmonics or supply points, on this run's models, cells and options."""
     lines = TRIM_DECK.read_text().splitlines()
-    deck = [lines[0], f".include {header}", f".include {netlist}",
-            ".option method=gear reltol=1e-4 rshunt=1e12"]
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".option {options}"]
     for line in lines[1:]:
         if line.startswith(".include ../build/netlist/"):
             continue
@@ -60,7 +59,7 @@ def main():
         delay = runs.comparators(points, keys)
         model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)
 
-        log = runs.run_text("transient", transient_deck(header, netlist))
+        log = runs.run_text("transient", transient_deck(header, netlist, runs.options))
         transient = trim_runs(read_figures(log))
         differences = compare(model, transient, corner_vdd)
     except (BlockRunError, ValueError, OSError) as fault:

@@ -4,12 +4,14 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).with_name("decks")
+CONFIG = ROOT / "signoff/padphasetemp.toml"
 TEMPS = (-40.0, -20.0, 0.0, 27.0, 50.0, 70.0, 85.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 END_TEMPS = (-40.0, 27.0, 85.0)
@@ -103,6 +105,18 @@ def read_columns(path, columns):
     return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def spice_options(config=CONFIG):
+    """The sign-off configuration's simulator options, which signoff puts in its own decks' header but
+    not in the header that a command bench gets."""
+    try:
+        options = tomllib.loads(Path(config).read_text())["spice"]["options"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as fault:
+        raise BlockRunError(f"{config}: no [spice] options ({fault})") from None
+    if not isinstance(options, str) or not options.strip():
+        raise BlockRunError(f"{config}: [spice] options are empty")
+    return options.strip()
+
+
 class BlockRuns:
     """Writes each block deck into the run folder, runs ngspice on it and reads its results."""
 
@@ -118,11 +132,12 @@ class BlockRuns:
         if not init.is_file():
             raise BlockRunError(f"missing {init}")
         shutil.copy(init, self.folder / ".spiceinit")
+        self.options = spice_options()
         self.environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
 
     def run(self, name, template, values):
         text = (DECKS / template).read_text()
-        values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT)
+        values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT, OPTIONS=self.options)
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
         if re.search(r"@[A-Z_]+@", text):

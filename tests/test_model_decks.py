@@ -2,7 +2,11 @@ import re
 import unittest
 from pathlib import Path
 
+from model.agree import transient_deck
+from model.blocks import DECKS, BlockRunError, spice_options
+
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/model"
 COMPARATOR_NETS = {"vddd", "cmp_ref", "cmp_sig", "ibr", "ibs"}
 
 
@@ -29,6 +33,29 @@ class ChainDeck(unittest.TestCase):
         found = elements(chain, {})
         self.assertGreater(len(wanted), 15)
         self.assertEqual(wanted - found, set())
+
+
+class Options(unittest.TestCase):
+    """The block decks and the agree transient run with the sign-off configuration's options."""
+
+    def test_options_come_from_the_configuration(self):
+        case = CASES / "config_options.toml"
+        self.assertEqual(spice_options(case), "method=gear reltol=1e-3 rshunt=1e9")
+        self.assertIn("reltol", spice_options())
+        deck = transient_deck("header.spice", "cells.spice", "method=gear reltol=1e-3")
+        self.assertIn(".option method=gear reltol=1e-3\n", deck)
+        self.assertNotIn("rshunt=1e12", deck)
+
+    def test_every_block_deck_takes_them(self):
+        for deck in sorted(DECKS.glob("*.sp")):
+            with self.subTest(deck=deck.name):
+                text = deck.read_text()
+                self.assertEqual(re.findall(r"^\.option.*$", text, re.MULTILINE), [".option @OPTIONS@"])
+
+    def test_missing_or_garbled_configuration_fails(self):
+        for case in ("config_no_options.toml", "config_garbled.toml", "no_such_config.toml"):
+            with self.subTest(case=case), self.assertRaises(BlockRunError):
+                spice_options(CASES / case)
 
 
 if __name__ == "__main__":

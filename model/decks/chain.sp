@@ -2,7 +2,7 @@ model block run: input stage, core and couplers, .ac at the harmonics of fref, .
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/fref.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option @OPTIONS@
 
 * the analog top's wiring without its comparators, whose high-gain input at a balanced operating
 * point would load the couplers in .ac; the comparators are a block run of their own

@@ -1,7 +1,7 @@
 model block run: input-referred noise of each comparator at its trip point
 .include @HEADER@
 .include @NETLIST@
-.option method=gear reltol=1e-4 rshunt=1e12
+.option @OPTIONS@
 .csparam half_vddd = 'vddd / 2'
 
 vdd vdd 0 @VDD@

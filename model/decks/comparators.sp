@@ -2,7 +2,7 @@ model block run: delay of each comparator behind its coupler, driven at its chan
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/fref.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option @OPTIONS@
 .csparam half_vddd = 'vddd / 2'
 .temp @TEMP@
 

@@ -1,7 +1,7 @@
 model block run: noise of the If sink, with the core's tail voltage held on it
 .include @HEADER@
 .include @NETLIST@
-.option method=gear reltol=1e-4 rshunt=1e12
+.option @OPTIONS@
 
 vdd vdd 0 @VDD@
 iref vdd iref dc 1u ac 1

@@ -1,0 +1,4 @@
+include = "signoff/padphasetemp.limits.toml"
+
+[library]
+cells = ["allpass_core"]
