@@ -229,7 +229,7 @@ A lag phi then gives the ideal temperature Ti as the positive root of nf(Ti) Ti 
      - 1.1997e-4 /K
      - law fit, trim bench at tt, extracted core
 
-``make law-fit`` runs the trim bench at tt, extracted core, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-25, on the circuit with the comparators' 2.9 fF OTA capacitor, the lags run from 76.97 deg at -40 C through 91.76 deg at 27 C to 102.05 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit. The shunt from every node to ground (ngspice's rshunt), lowered from 10 Tohm to 1 Tohm after that fit (design failures, mismatch samples of the error model), lowers the typical lags by up to 0.004 deg: ``make law-fit`` on commit 2fd5b16 gives a = 0.0167923 and b = 1.17607e-4 /K, with lags of 76.97 deg, 91.75 deg and 102.05 deg at -40 C, 27 C and 85 C. Through the reading law the two pairs of constants differ by at most 0.011 C over lags of 76.5 deg to 102.5 deg (computed from the law with both pairs). The stored constants, with which every figure here was run, are kept.
+``make law-fit`` runs the trim bench at tt, extracted core, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-25, on the circuit with the comparators' 3.2 fF OTA capacitor, the lags run from 76.97 deg at -40 C through 91.76 deg at 27 C to 102.05 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit. The shunt from every node to ground (ngspice's rshunt), lowered from 10 Tohm to 1 Tohm after that fit (design failures, mismatch samples of the error model), lowers the typical lags by up to 0.004 deg: ``make law-fit`` on commit 2fd5b16 gives a = 0.0167923 and b = 1.17607e-4 /K, with lags of 76.97 deg, 91.75 deg and 102.05 deg at -40 C, 27 C and 85 C. Through the reading law the two pairs of constants differ by at most 0.011 C over lags of 76.5 deg to 102.5 deg (computed from the law with both pairs). The stored constants, with which every figure here was run, are kept.
 
 Trim
 ----

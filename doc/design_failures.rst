@@ -92,7 +92,7 @@ What remains is that the core's zero crossings come about 0.14 deg later in the 
 Edge noise in the error model
 -----------------------------
 
-The first noise estimate added the chain's noise at each comparator input and the comparator's own noise as independent jitter on each edge, integrated from 1 kHz. It gave a reading noise of 0.232 C rms at 85 C at tt. Two parts of that were not noise of the reading. Slow noise and the couplers' kT/C below f_ref move the rising and falling crossings of a period in opposite directions and cancel in their mean, and the input stage's noise reaches both comparators, with the signal comparator one lag later through the all-pass, so it cancels near f_ref. With both in the model the figure is 0.181 C rms at tt, 0.207 C rms at slow_cold and 0.175 C rms at fast_hot (model bench). The comparators' own noise set 7.8 ns of the 9.7 ns of edge jitter at slow_cold and 85 C, and their input-referred density is flat from 200 kHz up, so it is thermal and its rms follows the OTA node's bandwidth. A 2.9 fF cap_cmim on that node, about 10 fF before, moved the first pole from 0.54 MHz to 0.41 MHz at slow_cold (comparator bench), inside the plan's 0.4 MHz to 1 MHz, and the model bench then read 0.174 C rms there. The price is a larger delay spread over common mode (comparator_cm_delay 0.40 ns at tt, and 0.63 ns to 0.68 ns at three crossings, doc/crossings.rst).
+The first noise estimate added the chain's noise at each comparator input and the comparator's own noise as independent jitter on each edge, integrated from 1 kHz. It gave a reading noise of 0.232 C rms at 85 C at tt. Two parts of that were not noise of the reading. Slow noise and the couplers' kT/C below f_ref move the rising and falling crossings of a period in opposite directions and cancel in their mean, and the input stage's noise reaches both comparators, with the signal comparator one lag later through the all-pass, so it cancels near f_ref. With both in the model the figure is 0.181 C rms at tt, 0.207 C rms at slow_cold and 0.175 C rms at fast_hot (model bench). The comparators' own noise set 7.8 ns of the 9.7 ns of edge jitter at slow_cold and 85 C, and their input-referred density is flat from 200 kHz up, so it is thermal and its rms follows the OTA node's bandwidth. A cap_cmim of 1.4 um square on that node, 3.2 fF (2.9 fF of area and 0.2 fF of edge at typical) on about 10 fF before, moved the first pole from 0.54 MHz to 0.41 MHz at slow_cold (comparator bench), inside the plan's 0.4 MHz to 1 MHz, and the model bench then read 0.174 C rms there. The price is a larger delay spread over common mode (comparator_cm_delay 0.40 ns at tt, and 0.63 ns to 0.68 ns at three crossings, doc/crossings.rst).
 
 Mismatch samples of the error model
 -----------------------------------

@@ -101,11 +101,11 @@ The plan was reviewed before design work by reading it against the requirements,
      - With 20 mismatch samples the error after trim reached 4.6 C, then 3.3 C with the mended comparator: a DC offset between f and g of up to 11 mV times the core's even harmonics moves the mean of the rising and falling edges.
      - serious
      - A coupler cell (2 pF and 5 Mohm of rhigh to the input common mode) ahead of each comparator removes the DC difference, identically in both channels.
-     - Row trim_error_mismatch (1.63 C at worst over the 20 samples, sample 11, with the comparators' 2.9 fF OTA capacitor, which changed every sample's draw; 0.88 C before it). Row trim_error with 20 samples at each corner (model bench). Design failures, "Comparator offsets against the core's even harmonics".
+     - Row trim_error_mismatch (1.63 C at worst over the 20 samples, sample 11, with the comparators' 3.2 fF OTA capacitor, which changed every sample's draw; 0.88 C before it). Row trim_error with 20 samples at each corner (model bench). Design failures, "Comparator offsets against the core's even harmonics".
    * - C3
      - One odd source harmonic at -50 dBc at its worst phase moved the trimmed reading by 0.5 C to 0.7 C behind a low-pass of two real poles (3rd 3.9 dB, 5th 7.6 dB below the fundamental).
      - serious
-     - A fourth-order low-pass with a complex pair around an sg13_hv PMOS follower (3rd 21 dB, 5th 37 dB below the fundamental at tt). The sweep of harmonics 2 to 9 at four phases (``make harmonics``, doc/harmonics.rst) gives a sum of A_k of 0.067 C at -40 C and 0.108 C at 85 C with the final 87.4 kohm degeneration (X = 0.301 at tt) and the comparators' 2.9 fF OTA capacitor; the earlier sweep with 80.3 kohm (X = 0.316) gave 0.073 C and 0.115 C. The error model gives 0.092 C at 85 C, tt.
+     - A fourth-order low-pass with a complex pair around an sg13_hv PMOS follower (3rd 21 dB, 5th 37 dB below the fundamental at tt). The sweep of harmonics 2 to 9 at four phases (``make harmonics``, doc/harmonics.rst) gives a sum of A_k of 0.067 C at -40 C and 0.108 C at 85 C with the final 87.4 kohm degeneration (X = 0.301 at tt) and the comparators' 3.2 fF OTA capacitor; the earlier sweep with 80.3 kohm (X = 0.316) gave 0.073 C and 0.115 C. The error model gives 0.092 C at 85 C, tt.
      - Row harmonics_worst_phase (the phase set worst at 85 C, every corner).
    * - C4
      - X drifts about -1000 ppm/K with rppd degeneration, and a part whose X differs from typical keeps part of that drift after trim. Degeneration in rhigh flattened the drift to -422 ppm/K but spread X from 0.22 to 0.40 across the corners.
@@ -125,7 +125,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C7
      - A delay difference between the two comparators that moves with temperature goes straight into the reading.
      - minor
-     - Edge delays per channel at -40 C, 27 C and 85 C and their difference over 20 mismatch samples (comparator_channels bench, run by hand before the comparator's 2.9 fF OTA capacitor): the change of the difference from 27 C has a standard deviation of 0.09 C at -40 C and 0.11 C at 85 C. The trim bench prints the effect of the coupler and comparators as comparator_effect_c.
+     - Edge delays per channel at -40 C, 27 C and 85 C and their difference over 20 mismatch samples (comparator_channels bench, run by hand before the comparator's 3.2 fF OTA capacitor): the change of the difference from 27 C has a standard deviation of 0.09 C at -40 C and 0.11 C at 85 C. The trim bench prints the effect of the coupler and comparators as comparator_effect_c.
      - comparator_channels bench. Row trim_error_mismatch. The model bench takes each channel's mean edge delay at every corner and sample from its comparator run, and its comparator term is 0.04 deg to 0.05 deg at 27 C at the three corners.
    * - C8
      - At ff, 3.0 V, 85 C the Icarus co-simulation reported a time reversal of 1 ps and 6 ps and the top bench was voided.
@@ -160,7 +160,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C14
      - The comparators' own noise set 7.8 ns of the 9.7 ns edge jitter at ss, 3.0 V, 85 C, and the reading noise was 0.207 C rms in 1 ms there (model bench, before the fix).
      - serious
-     - A 2.9 fF cap_cmim on the comparator's OTA node lowers its first pole to 0.41 MHz at slow_cold, 0.47 MHz at tt and 0.54 MHz at fast_hot, inside the plan's 0.4 MHz to 1 MHz (comparator bench), and with it the noise bandwidth. The model bench then read 0.174 C rms at slow_cold, and 0.172 C rms in the CI run of commit 2fd5b16.
+     - A 3.2 fF cap_cmim (1.4 um square) on the comparator's OTA node lowers its first pole to 0.41 MHz at slow_cold, 0.47 MHz at tt and 0.54 MHz at fast_hot, inside the plan's 0.4 MHz to 1 MHz (comparator bench), and with it the noise bandwidth. The model bench then read 0.174 C rms at slow_cold, and 0.172 C rms in the CI run of commit 2fd5b16.
      - Row resolution (model bench). Row comparator_cm_delay, whose spread grew to 0.38 ns at tt and to 0.63 ns to 0.68 ns at three crossings (open item).
    * - C15
      - With 64 MHz / f_ref near a ratio of small integers the edges fall on few clock phases, and the counting error stops averaging.

@@ -94,7 +94,7 @@ mos('MPD', 'lvp', 1000, -100, 'ota', 'pu', 'spd', 'vddd', 1.0, 2.0, 'pull-up, ma
 
 # noise bandwidth of the ota node
 cap('CO', 1100, 250, 'ota', 'vss', 1.4,
-    '2.9 f on about 10 f: first pole 0.54 to 0.41 mhz at slow_cold, less noise in the edges')
+    '1.4 u square, 3.2 f (2.9 f area, 0.2 f edge) on about 10 f: first pole 0.54 to 0.41 mhz at slow_cold, less noise in the edges')
 
 # inverters on vddd
 mos('MN1', 'lvn', 1200, 100, 'y1', 'ota', 'vss', 'vss', 0.15, 0.13,

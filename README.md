@@ -71,6 +71,8 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 
 `signoff sim signoff/padphasetemp.toml BENCH --corner tt` runs one bench at one corner while designing.
 
+`make sim` at 27 C printed reading_c = 27.43 (phase_deg = 91.84, trim_lag_deg = 91.756; extracted core, run of 2026-12-25 on the circuit of commit 2fd5b16). Its window of 8 periods opens in the second period, while the circuit is still settling: in a rerun of the same deck that also wrote its waveforms (same counts) the lag of the signal comparator's rising edge behind the reference's falls from 91.85 deg in the first counted periods to 91.80 deg, and the core's own lag at its zero crossings is 91.72 deg. The trim reading is the trim bench's lag at 27 C, the mean of rising and falling edges in periods 4 to 7 after a run of its own. The bench shows the whole chain and the logic working together, and its reading is not the sensor's accuracy, which is the trim bench's and the model's (results above).
+
 ## Files
 
 | Path | Contents |
