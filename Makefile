@@ -3,10 +3,10 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := allpass_core bias_mirrors input_stage comparator coupler
+CELLS := allpass_core bias_mirrors input_stage comparator coupler chopper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl sim test clean law-fit crossings harmonics model-records datasheet-plots
+.PHONY: all netlists rtl sim test clean law-fit crossings harmonics model-records datasheet-plots trim-samples
 
 all: netlists rtl layout extracted
 
@@ -73,8 +73,8 @@ test: all
 # the sweep leaves the supply rows unmeasured, so signoff sim exits 1; fit_law refuses a log
 # that lacks any of the seven temperatures, and signoff empties the run folder first
 law-fit: all
-	-signoff sim signoff/padphasetemp.toml trim --corner tt --samples 0 --at fit_sweep=1 --at supply_points=0
-	python3 -m model.fit_law build/signoff/padphasetemp.sim.trim/spec/trim/tt_fit_sweep_1.0_supply_points_0.0/run.log model/law_constants.json
+	-signoff sim signoff/padphasetemp.toml trim --corner tt --samples 0 --at fit_sweep=1 --at supply_points=0 --at harmonic_level=-200
+	python3 -m model.fit_law build/signoff/padphasetemp.sim.trim/spec/trim/tt_fit_sweep_1.0_harmonic_level_-200.0_supply_points_0.0/run.log model/law_constants.json
 
 # each block's shortest bench at the crossings of the ranges, outside CI (about 20 minutes on 8 cores)
 CROSSINGS := ss_cold_3v6 ff_hot_3v0 ss_hot_3v6 ff_cold_3v0 ss_passives_bcs ff_passives_wcs
@@ -92,3 +92,14 @@ harmonics: all
 	-signoff sim signoff/padphasetemp.toml trim --corner tt --samples 0 --at harmonic_level=-50 --at supply_points=0 \
 	  --at sweep_k=2,3,4,5,6,7,8,9 --at sweep_phase=0,90,180,270
 	python3 -m model.harmonics doc/harmonics.rst benches/harmonics_worst.inc build/signoff/padphasetemp.sim.trim/spec/trim/tt_*sweep_k*
+
+# the trim bench with 20 mismatch samples at every corner, supply points and harmonics off, outside
+# CI (about 25 minutes on 8 cores); a row missed at slow_cold or fast_hot makes signoff sim exit 1,
+# so its status is not used, and model.trim_samples refuses a corner without its runs
+TRIM_CORNERS := tt slow_cold fast_hot
+trim-samples: all
+	for corner in $(TRIM_CORNERS); do \
+	  signoff sim signoff/padphasetemp.toml trim --corner $$corner --samples 20 --at supply_points=0 \
+	    --at harmonic_level=-200 --out build/trim_samples/$$corner > build/trim_samples.$$corner.log 2>&1; done; true
+	python3 -m model.trim_samples doc/trim_samples.rst \
+	  $(foreach corner,$(TRIM_CORNERS),$(corner)=build/trim_samples/$(corner)/spec/trim)

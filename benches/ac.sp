@@ -5,6 +5,7 @@ padphasetemp ac: input stage and all-pass core over temperature
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/coupler.spice
+.include ../build/netlist/chopper.spice
 .include ../spice/padphasetemp.spice
 
 vdd vdd 0 {vdd}
@@ -14,7 +15,8 @@ vsrcp srcp 0 dc 1.65 ac 1
 vsrcn srcn 0 dc 1.65
 rsrcp srcp refp 10k
 rsrcn srcn refn 10k
-x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
+x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
+.include chop_landed.inc
 
 .control
 set num_threads=1

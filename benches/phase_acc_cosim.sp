@@ -2,10 +2,10 @@ phase_acc cosim bench
 
 .include ../spice/fref.spice
 .param lag=90
-.param window=8
+.param window=20
 .param tref={1/fref}
 .param tclk={1/64e6}
-.param tstop={10*tref + 200n}
+.param tstop={23*tref + 200n}
 .csparam tstop={tstop}
 .csparam lag={lag}
 
@@ -38,8 +38,9 @@ abridge [clk_a rst_a start_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a ref_a sig_a
 .model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p
 
 * logic, inputs and outputs in port order with vectors msb first
+* the chop outputs drive nothing here, because the comparator outputs are ideal sources
 adut [clk rst_n start w7 w6 w5 w4 w3 w2 w1 w0 cmp_ref cmp_sig]
-+ [busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
++ [chop1 chop0 busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
 + p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 + q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
 + q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] phase_acc_logic

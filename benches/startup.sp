@@ -5,6 +5,7 @@ padphasetemp startup: npn collector-emitter voltages over supply ramps and refer
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/coupler.spice
+.include ../build/netlist/chopper.spice
 .include ../spice/padphasetemp.spice
 
 .param tramp = 1u
@@ -28,7 +29,8 @@ vlevel level 0 pwl(0 {level_start} {tdown} {level_start} {tdown + 100n} {level_l
 vsine srcp level sin(0 {sine_amp} {fref})
 rsrcp srcp refp 10k
 rsrcn level refn 10k
-x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
+x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
+.include chop_landed.inc
 .include npn_vce.inc
 
 .control

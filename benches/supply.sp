@@ -5,6 +5,7 @@ padphasetemp supply: average supply current of each block with the sine running
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/coupler.spice
+.include ../build/netlist/chopper.spice
 
 .param tref = '1 / fref'
 .csparam tref = '1 / fref'
@@ -25,16 +26,20 @@ vpcmpref vdd vdd_cmpref 0
 vpcmpsig vdd vdd_cmpsig 0
 vpdcmpref vddd vddd_cmpref 0
 vpdcmpsig vddd vddd_cmpsig 0
+vpchop vdd vdd_chop 0
+vpdchop vddd vddd_chop 0
 iref vdd_mirrors iref 1u
 
 * wiring and wire loads as in padphasetemp, with each block on its own probe
 xbias 0 iref tailf tail1 tailin rep ibr ibs ibuf bias_mirrors
 xinput vdd_input 0 refp refn a b tailin rep ibuf input_stage
 xcore vdd_core 0 a b f g tailf tail1 allpass_core
-xcplref 0 a b ac bc coupler
-xcplsig 0 f g fc gc coupler
-xcmpref vdd_cmpref vddd_cmpref 0 ac bc cmp_ref ibr comparator
-xcmpsig vdd_cmpsig vddd_cmpsig 0 fc gc cmp_sig ibs comparator
+xcplref 0 a b ac bc a b cm coupler
+xcplsig 0 f g fc gc a b cm coupler
+xchop vdd_chop vddd_chop 0 chop_pol chop_chan ac bc fc gc rp rn sp sn chopper
+xcmpref vdd_cmpref vddd_cmpref 0 rp rn cmp_ref ibr comparator
+xcmpsig vdd_cmpsig vddd_cmpsig 0 sp sn cmp_sig ibs comparator
+.include chop_landed.inc
 
 cwa a 0 10f
 cwb b 0 10f
@@ -44,6 +49,13 @@ cwac ac 0 10f
 cwbc bc 0 10f
 cwfc fc 0 10f
 cwgc gc 0 10f
+cwcm cm 0 10f
+cwrp rp 0 10f
+cwrn rn 0 10f
+cwsp sp 0 10f
+cwsn sn 0 10f
+cwpol chop_pol 0 10f
+cwchan chop_chan 0 10f
 cwtailf tailf 0 10f
 cwtail1 tail1 0 10f
 cwtailin tailin 0 10f
@@ -55,7 +67,7 @@ cwcmpref cmp_ref 0 10f
 cwcmpsig cmp_sig 0 10f
 
 .save i(vdd) i(vddd) i(vpmirrors) i(vpcore) i(vpinput) i(vpcmpref) i(vpcmpsig)
-+ i(vpdcmpref) i(vpdcmpsig) v(cmp_ref) v(cmp_sig)
++ i(vpdcmpref) i(vpdcmpsig) i(vpchop) i(vpdchop) v(cmp_ref) v(cmp_sig)
 
 .control
 set num_threads=1
@@ -75,7 +87,7 @@ end
 
 * averages over four whole periods, once the couplers and the input coupling have settled
 * a failed measure keeps its old value, so each one starts from an impossible 1 A
-set probes = ( vdd vddd vpmirrors vpcore vpinput vpcmpref vpcmpsig vpdcmpref vpdcmpsig )
+set probes = ( vdd vddd vpmirrors vpcore vpinput vpcmpref vpcmpsig vpdcmpref vpdcmpsig vpchop vpdchop )
 foreach probe $probes
   let average = 1
   meas tran average avg i($probe) from=$&t_open to=$&t_end
@@ -92,7 +104,8 @@ let idd_core = avg_vpcore
 let idd_input = avg_vpinput
 let idd_cmp_ref = avg_vpcmpref + avg_vpdcmpref
 let idd_cmp_sig = avg_vpcmpsig + avg_vpdcmpsig
-let idd_sum = idd_mirrors + idd_core + idd_input + idd_cmp_ref + idd_cmp_sig
+let idd_chop = avg_vpchop + avg_vpdchop
+let idd_sum = idd_mirrors + idd_core + idd_input + idd_cmp_ref + idd_cmp_sig + idd_chop
 let idd_total = -(avg_vdd + avg_vddd)
 let iddd_total = -avg_vddd
 if abs(idd_total - idd_sum) > 1e-3 * idd_total
@@ -105,6 +118,7 @@ echo "idd_core_ua = $&idd_core"
 echo "idd_input_ua = $&idd_input"
 echo "idd_cmp_ref_ua = $&idd_cmp_ref"
 echo "idd_cmp_sig_ua = $&idd_cmp_sig"
+echo "idd_chop_ua = $&idd_chop"
 echo "idd_total_ua = $&idd_total"
 echo "iddd_cmp_ref_ua = $&avg_vpdcmpref"
 echo "iddd_cmp_sig_ua = $&avg_vpdcmpsig"

@@ -5,16 +5,17 @@ padphasetemp top: whole circuit with phase_acc
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/coupler.spice
+.include ../build/netlist/chopper.spice
 .include ../spice/padphasetemp.spice
 
 .param tref = '1 / fref'
 .param tclk = '1 / 64e6'
-.param window = 8
+.param window = 20
 .param tstart = '1.8 * tref'
-.param tstop = '11.4 * tref'
+.param tstop = '23.4 * tref'
 .param harmonic = '0.1 * 10 ** (-50 / 20)'
 .csparam tref = '1 / fref'
-.csparam tstop = '11.4 / fref'
+.csparam tstop = '23.4 / fref'
 
 * supplies and the bench reference current
 vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ vsrcn srcn 0 dc 1.65
 rsrcp srcp refp 10k
 rsrcn srcn refn 10k
 
-x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
+x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
 
 * 64 MHz clock, reset and start from the bench
 vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
@@ -41,13 +42,13 @@ rrst rst_src rst_a 1k
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart + 5n} {vddd} {tstart + 300n} {vddd} {tstart + 305n} 0)
 rstart start_src start_a 1k
 
-* window setting, 8 periods
+* window setting, 20 periods: five in each chopping state, one of them counted
 vw7 w7_a 0 0
 vw6 w6_a 0 0
 vw5 w5_a 0 0
-vw4 w4_a 0 0
-vw3 w3_a 0 {vddd}
-vw2 w2_a 0 0
+vw4 w4_a 0 {vddd}
+vw3 w3_a 0 0
+vw2 w2_a 0 {vddd}
 vw1 w1_a 0 0
 vw0 w0_a 0 0
 
@@ -57,11 +58,18 @@ abridge [clk_a rst_a start_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a cmp_ref cmp
 
 * inputs and outputs in port order, vectors msb first
 adut [clk rst_n start w7 w6 w5 w4 w3 w2 w1 w0 ref_d sig_d]
-+ [busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
++ [chop1 chop0 busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
 + p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 + q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
 + q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] phase_acc_logic
 .model phase_acc_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_acc.vvp"] delay=10p
+
+* chop outputs into the chopper as 1.2 V logic, with 2 ns edges as in the chopping sequence of
+* the trim bench
+achop [chop1 chop0] [chan_a pol_a] chop_out
+.model chop_out dac_bridge out_low=0 out_high={vddd} t_rise=2n t_fall=2n
+rchan chan_a chop_chan 1k
+rpol pol_a chop_pol 1k
 
 * counts read back as numbers
 aread [busy done error p23 p22 p21 p20 p19 p18 p17 p16 p15 p14 p13 p12
@@ -85,6 +93,7 @@ bperiod period_n 0 v =
 + 524288*v(qv19) + 1048576*v(qv20) + 2097152*v(qv21) + 4194304*v(qv22) + 8388608*v(qv23)
 
 .save v(phase_n) v(period_n) v(error_v) v(done_v) v(kelvin) i(vdd) i(vddd) v(cmp_ref) v(cmp_sig)
++ v(chop_pol) v(chop_chan)
 
 .control
 set num_threads=1
@@ -107,7 +116,7 @@ let temp_c = v(kelvin)[0] - 273.15
 
 * supply current over the window, both supplies of the sensor
 let t_open = 2 * tref
-let t_close = 10 * tref
+let t_close = 22 * tref
 meas tran idd_avg avg i(vdd) from=$&t_open to=$&t_close
 meas tran iddd_avg avg i(vddd) from=$&t_open to=$&t_close
 let idd = -(idd_avg + iddd_avg) * 1e6

@@ -1,13 +1,16 @@
-padphasetemp trim: lag at -40 C, 27 C and 85 C, read through the reading law after a trim at 27 C and 3.3 V
+padphasetemp trim: lag in the four chopping states at -40 C, 27 C and 85 C, read through the reading law after a trim at 27 C and 3.3 V
 .include ../spice/fref.spice
 .include ../build/netlist/allpass_core.spice
 .include ../build/netlist/bias_mirrors.spice
 .include ../build/netlist/input_stage.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/coupler.spice
+.include ../build/netlist/chopper.spice
 .include ../spice/padphasetemp.spice
 
 .param period = '1 / fref'
+.param chop_blank = 4
+.param chop_measured = 1
 .param supply_points = 1
 .param fit_sweep = 0
 .param harmonic_level = -200
@@ -16,6 +19,8 @@ padphasetemp trim: lag at -40 C, 27 C and 85 C, read through the reading law aft
 .param harmonic_amp = '0.1 * 10 ** (harmonic_level / 20)'
 .include harmonics_worst.inc
 .csparam period = '1 / fref'
+.csparam blank = 'chop_blank'
+.csparam measured = 'chop_measured'
 .csparam half_vddd = 'vddd / 2'
 .csparam corner_vdd = 'vdd'
 .csparam supply_runs = 'supply_points'
@@ -28,7 +33,7 @@ vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdd iref 1u
 * harmonics 2 to 9 at harmonic_level dBc: all at their worst-phase set, or harmonic sweep_k alone at sweep_phase
-vsrcp s1 0 dc 1.65 sin(1.65 0.1 {fref})
+vsrcp s1 0 dc 1.65 ac 1 sin(1.65 0.1 {fref})
 vh2 s2 s1 sin(0 {(sweep_k == 0 || sweep_k == 2) ? harmonic_amp : 0} {2 * fref} 0 0 {sweep_k == 2 ? sweep_phase : phase2})
 vh3 s3 s2 sin(0 {(sweep_k == 0 || sweep_k == 3) ? harmonic_amp : 0} {3 * fref} 0 0 {sweep_k == 3 ? sweep_phase : phase3})
 vh4 s4 s3 sin(0 {(sweep_k == 0 || sweep_k == 4) ? harmonic_amp : 0} {4 * fref} 0 0 {sweep_k == 4 ? sweep_phase : phase4})
@@ -40,14 +45,16 @@ vh9 srcp s8 sin(0 {(sweep_k == 0 || sweep_k == 9) ? harmonic_amp : 0} {9 * fref}
 vsrcn srcn 0 dc 1.65
 rsrcp srcp refp 10k
 rsrcn srcn refn 10k
-x1 vdd vddd 0 iref refp refn cmp_ref cmp_sig padphasetemp
+x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
+.include chop_sequence.inc
 
 .control
 set num_threads=1
-save v(cmp_ref) v(cmp_sig) v(x1.a) v(x1.b) v(x1.f) v(x1.g)
+save v(cmp_ref) v(cmp_sig) v(chop_pol) v(chop_chan) v(x1.a) v(x1.b) v(x1.f) v(x1.g)
++ v(x1.ac) v(x1.bc) v(x1.fc) v(x1.gc)
 set threshold = "$&half_vddd"
-* the run ends a period after the last edge read, so a lag past 180 deg still finds its edge
-let t_end = 9 * period
+* the last state's measured edges end within blank + measured - 0.5 periods of its toggle
+let t_end = (4 + measured + 3 * (blank + measured + 0.5)) / fref
 set t_stop = "$&t_end"
 let vdd_corner = corner_vdd
 set vc = "$&vdd_corner"
@@ -77,6 +84,8 @@ end
 echo "harmonic_level_db = $&level_db"
 echo "sweep_k = $&harmonic_k"
 echo "sweep_phase_deg = $&harmonic_phase"
+echo "chop_blank_periods = $&blank"
+echo "chop_measured_periods = $&measured"
 
 let index = 0
 foreach name $names
@@ -88,55 +97,134 @@ foreach name $names
   alterparam vdd = $run_vdd
   reset
   option temp=$run_temp
-  tran 2n $t_stop
+  let logic_level = half_vddd * 2
+  * toggle times: the signal coupler's phase at fref from the source gives its zero crossings
+  ac lin 1 $&fref $&fref
+  let crossing = (-cph(v(x1.fc) - v(x1.gc)) / (2 * pi)) * period
+  let rising = crossing / period - floor(crossing / period)
+  let falling = rising + 0.5 - floor(rising + 0.5)
+  let toggle1 = arm1 + period * (rising - arm1 / period - floor(rising - arm1 / period)) + toggle_delay
+  let toggle2 = arm2 + period * (falling - arm2 / period - floor(falling - arm2 / period)) + toggle_delay
+  let toggle3 = arm3 + period * (falling - arm3 / period - floor(falling - arm3 / period)) + toggle_delay
+  let high = logic_level
+  let ramp1 = toggle1 + 2n
+  let ramp2 = toggle2 + 2n
+  let ramp3 = toggle3 + 2n
+  alter @vchoppol[pwl] = [ 0 0 $&toggle1 0 $&ramp1 $&high $&toggle3 $&high $&ramp3 0 ]
+  alter @vchopchan[pwl] = [ 0 0 $&toggle2 0 $&ramp2 $&high ]
 
-  * lag of every edge of cmp_sig behind cmp_ref, and of the core's zero crossings, periods 4 to 7
+  * 10 ns steps put the mean lag of the states within 0.003 deg of 5 ns steps at tt
+  tran 10n $t_stop
+
+  * toggle times
+  let toggle = vector(4)
+  let t_one = -1
+  let t_two = -1
+  let t_three = -1
+  meas tran t_one when v(chop_pol)=$threshold rise=1
+  meas tran t_two when v(chop_chan)=$threshold rise=1
+  meas tran t_three when v(chop_pol)=$threshold fall=1
+  if t_one <= 0 or t_two <= t_one or t_three <= t_two
+    echo "trim: the chopper did not step through its states in run $name"
+    quit 1
+  end
+  let toggle[1] = t_one
+  let toggle[2] = t_two
+  let toggle[3] = t_three
+  let coupler_in = v(x1.ac) - v(x1.bc)
+  let coupler_out = v(x1.fc) - v(x1.gc)
+
+  * every state: the comparators' lag and the coupler outputs' own lag over the measured periods,
+  * which start after the toggle's period and blank - 1 settling periods (state 0 from the
+  * fourth rise of the run); each edge pairs with the other channel's nearest edge of its kind
+  let lag_states = vector(4)
+  let coupler_states = vector(4)
+  foreach state 0 1 2 3
+    if $state = 0
+      let first = 4
+      let t_from = 0
+    else
+      let first = blank
+      let t_from = toggle[$state]
+    end
+    let lag_sum = 0
+    let coupler_sum = 0
+    let edges = 0
+    let k = first
+    while k < first + measured
+      foreach edge rise fall
+        let t_ref = -1
+        let t_sig = -1
+        let t_in = -1
+        let t_out = -1
+        meas tran t_ref when v(cmp_ref)=$threshold $edge=$&k td=$&t_from
+        let t_near = t_ref - period / 2
+        meas tran t_sig when v(cmp_sig)=$threshold $edge=1 td=$&t_near
+        let t_span = t_ref - period
+        meas tran t_in when coupler_in=0 $edge=1 td=$&t_span
+        meas tran t_out when coupler_out=0 $edge=1 td=$&t_in
+        if t_ref < 0 or t_sig < 0 or t_in < 0 or t_out < 0
+          echo "trim: state $state edge $edge $&k missing in run $name"
+          quit 1
+        end
+        let lag_sum = lag_sum + abs(t_sig - t_ref) / period * 360
+        let coupler_sum = coupler_sum + (t_out - t_in) / period * 360
+        let edges = edges + 1
+      end
+      let k = k + 1
+    end
+    let lag_states[$state] = lag_sum / edges
+    let coupler_states[$state] = coupler_sum / edges
+    let lag_state = lag_states[$state]
+    let share_state = lag_states[$state] - coupler_states[$state]
+    echo "state{$state}_lag_deg_$name = $&lag_state"
+    echo "state{$state}_share_deg_$name = $&share_state"
+  end
+  let lag = mean(lag_states)
+  let coupler_lag = mean(coupler_states)
+  let share = lag - coupler_lag
+  echo "lag_deg_$name = $&lag"
+  echo "coupler_lag_deg_$name = $&coupler_lag"
+  echo "comparator_share_deg_$name = $&share"
+
+  * the core's own crossings in state 0, a diagnostic: a part whose output offset exceeds its
+  * swing never crosses and still reads through the couplers
   let core_in = v(x1.a) - v(x1.b)
   let core_out = v(x1.f) - v(x1.g)
-  let lag_sum = 0
   let core_sum = 0
-  let edges = 0
-  foreach k 4 5 6 7
+  let core_edges = 0
+  foreach k 4 5
     foreach edge rise fall
-      let t_ref = -1
-      let t_sig = -1
       let t_in = -1
       let t_out = -1
-      meas tran t_ref when v(cmp_ref)=$threshold $edge=$k
-      meas tran t_sig when v(cmp_sig)=$threshold $edge=1 td=$&t_ref
       meas tran t_in when core_in=0 $edge=$k
       meas tran t_out when core_out=0 $edge=1 td=$&t_in
-      if t_ref < 0 or t_sig < 0 or t_in < 0 or t_out < 0
-        echo "trim: edge $edge $k missing in run $name"
-        quit 1
+      if t_in > 0 and t_out > 0
+        let core_sum = core_sum + (t_out - t_in) / period * 360
+        let core_edges = core_edges + 1
       end
-      * folded to 0 to 180 deg as phase_acc's exclusive-or count folds it
-      let lag_one = (t_sig - t_ref) / period * 360
-      if lag_one > 180
-        let lag_one = 360 - lag_one
-      end
-      let lag_sum = lag_sum + lag_one
-      let core_sum = core_sum + (t_out - t_in) / period * 360
-      let edges = edges + 1
     end
   end
-  let lag = lag_sum / edges
+  if core_edges = 4
+    let core_lag = core_sum / core_edges
+    echo "core_lag_deg_$name = $&core_lag"
+  else
+    echo "note: the core's output did not cross zero in run $name"
+  end
   let t_from = 4 * period
-  let t_to = 8 * period
+  let t_to = t_one
   meas tran offset_in avg core_in from=$&t_from to=$&t_to
   meas tran offset_out avg core_out from=$&t_from to=$&t_to
   meas tran swing_in pp core_in from=$&t_from to=$&t_to
+  meas tran swing_out pp core_out from=$&t_from to=$&t_to
   let offset_in_mv = offset_in * 1e3
   let offset_out_mv = offset_out * 1e3
   let swing_in_mv = swing_in * 1e3
+  let offset_ratio = abs(offset_out) / (swing_out / 2)
   echo "offset_in_mv_$name = $&offset_in_mv"
   echo "offset_out_mv_$name = $&offset_out_mv"
   echo "swing_in_mv_$name = $&swing_in_mv"
-  let core_lag = core_sum / edges
-  let comparator_term = lag - core_lag
-  echo "lag_deg_$name = $&lag"
-  echo "core_lag_deg_$name = $&core_lag"
-  echo "comparator_term_deg_$name = $&comparator_term"
+  echo "core_offset_ratio_$name = $&offset_ratio"
   echo "temp_c_$name = $run_temp"
   echo "vdd_v_$name = $run_vdd"
 end

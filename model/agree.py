@@ -20,7 +20,7 @@ def transient_deck(header, netlist, options):
         if line.startswith(".include ../build/netlist/"):
             continue
         line = line.replace(".include ../", f".include {ROOT}/")
-        line = line.replace(".include harmonics_worst.inc", f".include {ROOT}/benches/harmonics_worst.inc")
+        line = re.sub(r"^\.include (\w+\.inc)$", rf".include {ROOT}/benches/\1", line)
         line = re.sub(r"^\.param supply_points = \S+$", ".param supply_points = 0", line)
         deck.append(line)
     text = "\n".join(deck) + "\n"

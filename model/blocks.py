@@ -16,6 +16,8 @@ TEMPS = (-40.0, -20.0, 0.0, 27.0, 50.0, 70.0, 85.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 END_TEMPS = (-40.0, 27.0, 85.0)
 HARMONICS = 9
+# the comparator run's channel states; its polarity states repeat them for pure sines
+CHOP_STATES = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
@@ -80,16 +82,22 @@ def parse_drive(text, vdd, temps):
 
 
 def parse_delays(text):
-    """Mean of the rising and falling delay of each channel, in seconds."""
-    delays = {}
+    """The comparators' share of the lag, in seconds: the mean over the channel states of the delay
+    at the signal channel's swing less the delay at the reference channel's."""
+    states = {}
+    chopped = None
     for line in text.splitlines():
-        match = re.match(r"^delay_(ref|sig) = (.*)$", line.strip())
-        if match:
-            rise, fall = numbers(match.group(2), 2, f"delay of {match.group(1)}")
-            delays[match.group(1)] = (rise + fall) / 2 * 1e-9
-    if set(delays) != {"ref", "sig"}:
-        raise BlockRunError("the comparator run printed no delay for both channels")
-    return delays
+        name, _, value = line.strip().partition(" = ")
+        if name == "state_term_ns":
+            state, term = numbers(value, 2, "state term")
+            states[int(state)] = term * 1e-9
+        elif name == "comparator_term_ns":
+            chopped = numbers(value, 1, "comparator term")[0] * 1e-9
+    if sorted(states) != list(range(CHOP_STATES)) or chopped is None:
+        raise BlockRunError("the comparator run printed no term for every channel state")
+    if abs(sum(states.values()) / CHOP_STATES - chopped) > 1e-12:
+        raise BlockRunError("the comparator run's term is not the mean of its states")
+    return chopped
 
 
 def read_columns(path, columns):
@@ -178,7 +186,7 @@ class BlockRuns:
         return points, noise, drive
 
     def comparators(self, points, keys):
-        """Mean delay of the signal channel less the reference channel's, at each point."""
+        """Comparators' share of the lag over the four chopping states, in seconds, at each point."""
         delay = {}
         for index, key in enumerate(keys):
             point = points[key]
@@ -189,8 +197,7 @@ class BlockRuns:
                 # each side carries half of the differential peak, which is 0.1 V times the gain
                 "HALF_REF": f"{0.05 * ref_drive:.6g}", "HALF_SIG": f"{0.05 * sig_drive:.6g}",
             })
-            delays = parse_delays(log)
-            delay[key] = delays["sig"] - delays["ref"]
+            delay[key] = parse_delays(log)
         return delay
 
     def comparator_noise(self, points, vdd, temps=END_TEMPS):

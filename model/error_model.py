@@ -11,7 +11,11 @@ CLOCK_HZ = 64e6
 CLOCK_RATIO = 354.618
 F_REF = CLOCK_HZ / CLOCK_RATIO
 SOURCE_PEAK_V = 0.1
-WINDOW_PERIODS = 192
+# a 1 ms window of 180 periods, four chopping states of 45 with the first 4 of each blanked
+WINDOW_PERIODS = 180
+CHOP_STATES = 4
+BLANK_PERIODS = 4
+COUNTED_PERIODS = WINDOW_PERIODS - CHOP_STATES * BLANK_PERIODS
 TRIM_WINDOWS = 16
 TRIM_POINT = (27.0, 3.3)
 
@@ -95,7 +99,7 @@ def harmonic_vector(drive, core, k):
 
 # quantisation and jitter of the count
 
-def count_lag_deg(lag_deg, jitter_ref_s, jitter_sig_s, clock_ratio=CLOCK_RATIO, periods=WINDOW_PERIODS,
+def count_lag_deg(lag_deg, jitter_ref_s, jitter_sig_s, clock_ratio=CLOCK_RATIO, periods=COUNTED_PERIODS,
                   windows=2000, both_edges=True, seed=1):
     """Lag read by phase_acc in each of a number of windows, counting edges of a 64 MHz clock.
 

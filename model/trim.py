@@ -11,6 +11,7 @@ from model.reading_law import ReadingLaw, load_correction
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 TRIM_VDD = 3.3
 SUPPLY_RUNS = ("s30", "s36")
+STATES = 4
 
 
 def read_figures(text):
@@ -36,9 +37,19 @@ def runs(figures):
     for name in names:
         try:
             table[name] = {field: figures[f"{field}_{name}"]
-                           for field in ("lag_deg", "core_lag_deg", "temp_c", "vdd_v")}
+                           for field in ("lag_deg", "coupler_lag_deg", "temp_c", "vdd_v")}
         except KeyError as missing:
             raise ValueError(f"run {name} lacks {missing.args[0]}") from None
+        # the core's own crossing is a diagnostic that a large output offset can leave out
+        if f"core_lag_deg_{name}" in figures:
+            table[name]["core_lag_deg"] = figures[f"core_lag_deg_{name}"]
+        states = [figures.get(f"state{state}_lag_deg_{name}") for state in range(STATES)]
+        if any(lag is not None for lag in states):
+            if any(lag is None for lag in states):
+                raise ValueError(f"run {name} lacks a chopping state")
+            if abs(sum(states) / STATES - table[name]["lag_deg"]) > 1e-3:
+                raise ValueError(f"run {name}: the lag is not the mean of its states")
+            table[name]["state_lags"] = states
     return table
 
 
@@ -62,12 +73,15 @@ def evaluate(figures, correction):
         raise ValueError("no lag was printed")
     trim = trim_run(table)
     law = ReadingLaw(trim["lag_deg"], correction)
-    core_law = ReadingLaw(trim["core_lag_deg"], correction)
+    coupler_law = ReadingLaw(trim["coupler_lag_deg"], correction)
+    chopped = all("state_lags" in run for run in table.values())
+    state_laws = [ReadingLaw(lag, correction) for lag in trim["state_lags"]] if chopped else []
 
     results = {}
     temperature_errors = {}
     supply_errors = {}
     comparator_effects = {}
+    state_errors = [{} for _ in state_laws]
     for name, run in table.items():
         error = law.reading_c(run["lag_deg"]) - run["temp_c"]
         results[f"reading_c_{name}"] = law.reading_c(run["lag_deg"])
@@ -78,12 +92,20 @@ def evaluate(figures, correction):
             supply_errors[name] = error
             continue
         temperature_errors[name] = error
-        comparator_effects[name] = error - (core_law.reading_c(run["core_lag_deg"]) - run["temp_c"])
+        # what the comparators add to the error, against the coupler outputs' own crossings
+        comparator_effects[name] = error - (coupler_law.reading_c(run["coupler_lag_deg"]) - run["temp_c"])
+        for state, state_law in enumerate(state_laws):
+            state_errors[state][name] = state_law.reading_c(run["state_lags"][state]) - run["temp_c"]
 
     if len(temperature_errors) < 3:
         raise ValueError("the trim bench needs -40 C, 27 C and 85 C")
     results["trim_error_c"] = worst(temperature_errors)[1]
     results["comparator_effect_c"] = worst(comparator_effects)[1]
+    for state, errors in enumerate(state_errors):
+        results[f"trim_error_state{state}_c"] = worst(errors)[1]
+    ratios = [value for key, value in figures.items() if key.startswith("core_offset_ratio_")]
+    if ratios:
+        results["core_offset_ratio"] = max(ratios)
     if supply_errors:
         if len(supply_errors) != len(SUPPLY_RUNS):
             raise ValueError("only one supply point was printed")

@@ -117,11 +117,15 @@ class Counting(unittest.TestCase):
     def test_jitter_adds_its_own_and_the_quantisation(self):
         # with jitter well above the half-clock step, each interval adds 2 sigma^2 + Tq^2 / 6
         sigma = 10e-9
-        intervals = 2 * em.WINDOW_PERIODS
+        intervals = 2 * em.COUNTED_PERIODS
         for both, tick in ((True, 0.5 / em.CLOCK_HZ), (False, 1.0 / em.CLOCK_HZ)):
             lags = em.count_lag_deg(90.0, sigma, sigma, windows=3000, both_edges=both)
             expected = 360 * em.F_REF * math.sqrt((2 * sigma ** 2 + tick ** 2 / 6) / intervals)
             self.assertAlmostEqual(float(np.std(lags)) / expected, 1.0, delta=0.06)
+
+    def test_a_window_counts_its_unblanked_periods(self):
+        self.assertEqual(em.COUNTED_PERIODS, 164)
+        self.assertLessEqual(em.WINDOW_PERIODS / em.F_REF, 1e-3)
 
     def test_both_edges_halve_the_step(self):
         one = float(np.std(em.count_lag_deg(90.0, 0.0, 4e-9, windows=3000, both_edges=False)))
@@ -193,9 +197,13 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(BlockRunError):
             parse_chain((CASES / "chain_short.log").read_text())
 
-    def test_one_comparator_fails(self):
-        with self.assertRaises(BlockRunError):
-            parse_delays((CASES / "delays_one_channel.log").read_text())
+    def test_comparator_term_is_the_mean_of_the_states(self):
+        self.assertAlmostEqual(parse_delays((CASES / "comparators_two_states.log").read_text()), 1e-9, delta=1e-15)
+
+    def test_missing_state_or_wrong_mean_fails(self):
+        for case in ("comparators_one_state.log", "comparators_not_the_mean.log"):
+            with self.subTest(case=case), self.assertRaises(BlockRunError):
+                parse_delays((CASES / case).read_text())
 
     def test_missing_and_short_spectra_fail(self):
         with self.assertRaises(BlockRunError):

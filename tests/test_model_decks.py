@@ -2,12 +2,13 @@ import re
 import unittest
 from pathlib import Path
 
+from model import error_model as em
 from model.agree import transient_deck
 from model.blocks import DECKS, BlockRunError, spice_options
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/model"
-COMPARATOR_NETS = {"vddd", "cmp_ref", "cmp_sig", "ibr", "ibs"}
+COMPARATOR_NETS = {"vddd", "cmp_ref", "cmp_sig", "ibr", "ibs", "chop_pol", "chop_chan", "rp", "rn", "sp", "sn"}
 
 
 def elements(text, ground):
@@ -22,7 +23,7 @@ def elements(text, ground):
 
 
 class ChainDeck(unittest.TestCase):
-    """The model's chain run repeats the analog top's wiring without the comparators."""
+    """The model's chain run repeats the analog top's wiring without the chopper and comparators."""
 
     def test_chain_wiring_follows_the_top(self):
         top = (ROOT / "spice/padphasetemp.spice").read_text()
@@ -56,6 +57,30 @@ class Options(unittest.TestCase):
         for case in ("config_no_options.toml", "config_garbled.toml", "no_such_config.toml"):
             with self.subTest(case=case), self.assertRaises(BlockRunError):
                 spice_options(CASES / case)
+
+
+
+class ChopBlanking(unittest.TestCase):
+    """The benches that step through the chopping states blank as many periods as phase_acc."""
+
+    @staticmethod
+    def blank(path, pattern):
+        found = re.findall(pattern, (ROOT / path).read_text(), re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {len(found)} blanking settings")
+        return int(found[0])
+
+    def test_benches_follow_the_logic(self):
+        logic = self.blank("rtl/phase_acc.sv", r"^\s*localparam int BLANK = (\d+);")
+        self.assertGreater(logic, 0)
+        for deck in ("benches/trim.sp", "benches/psr.sp"):
+            with self.subTest(deck=deck):
+                self.assertEqual(self.blank(deck, r"^\.param chop_blank = (\d+)$"), logic)
+        self.assertEqual(em.BLANK_PERIODS, logic)
+
+    def test_a_missing_setting_fails(self):
+        with self.assertRaises(ValueError):
+            self.blank("benches/dc.sp", r"^\.param chop_blank = (\d+)$")
 
 
 if __name__ == "__main__":

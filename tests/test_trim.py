@@ -12,10 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 NO_CORRECTION = (0.0, 0.0)
 
 
-def run(name, t_c, vdd, lag, core_lag=None):
-    core_lag = lag if core_lag is None else core_lag
-    return {f"lag_deg_{name}": lag, f"core_lag_deg_{name}": core_lag,
+def run(name, t_c, vdd, lag, coupler_lag=None):
+    coupler_lag = lag if coupler_lag is None else coupler_lag
+    return {f"lag_deg_{name}": lag, f"coupler_lag_deg_{name}": coupler_lag,
             f"temp_c_{name}": t_c, f"vdd_v_{name}": vdd}
+
+
+def chopped(figures, spread):
+    """The same runs with four states about each lag, state k offset by spread[k] (their mean 0)."""
+    for name in [key[len("lag_deg_"):] for key in figures if key.startswith("lag_deg_")]:
+        for state, offset in enumerate(spread):
+            figures[f"state{state}_lag_deg_{name}"] = figures[f"lag_deg_{name}"] + offset
+    return figures
 
 
 def corner(vdd, offsets=None, trim_lag=90.0):
@@ -60,10 +68,34 @@ class KnownAnswers(unittest.TestCase):
 
     def test_comparator_effect(self):
         figures = corner(3.3)
-        figures["core_lag_deg_p85"] = figures["lag_deg_p85"] - 0.1656
+        figures["coupler_lag_deg_p85"] = figures["lag_deg_p85"] - 0.1656
         results = evaluate(figures, NO_CORRECTION)
         self.assertAlmostEqual(results["comparator_effect_c"], 1.0, delta=0.01)
         self.assertLess(results["trim_error_c"], 1e-6)
+
+    def test_states_average_out(self):
+        # state 1 reads 0.1 deg high at 85 C only, state 3 as far low: the mean stays true
+        figures = chopped(corner(3.3), (0.0, 0.0, 0.0, 0.0))
+        figures["state1_lag_deg_p85"] += 0.1
+        figures["state3_lag_deg_p85"] -= 0.1
+        results = evaluate(figures, NO_CORRECTION)
+        self.assertLess(results["trim_error_c"], 1e-6)
+        self.assertAlmostEqual(results["trim_error_state1_c"], 0.1 / 0.1656, delta=0.005)
+        self.assertAlmostEqual(results["trim_error_state3_c"], 0.1 / 0.1656, delta=0.005)
+        self.assertLess(results["trim_error_state0_c"], 1e-6)
+
+    def test_state_offsets_that_do_not_move_are_trimmed(self):
+        # a constant lag offset is trimmed to within about 4 % of itself, 0.3 deg to 0.04 C
+        results = evaluate(chopped(corner(3.3), (0.3, -0.1, -0.3, 0.1)), NO_CORRECTION)
+        for state in range(4):
+            self.assertLess(results[f"trim_error_state{state}_c"], 0.05)
+
+    def test_core_offset_ratio_is_the_largest(self):
+        for first, second in ((0.3, 1.2), (1.2, 0.3)):
+            figures = corner(3.3)
+            figures["core_offset_ratio_m40"] = first
+            figures["core_offset_ratio_p85"] = second
+            self.assertEqual(evaluate(figures, NO_CORRECTION)["core_offset_ratio"], 1.2)
 
     def test_supply_points(self):
         figures = corner(3.3)
@@ -78,7 +110,7 @@ class KnownAnswers(unittest.TestCase):
 
 class BadInput(unittest.TestCase):
     def test_cases_refused(self):
-        for name in ("trim_no_trim_point.log", "trim_missing_core_lag.log", "trim_garbled.log"):
+        for name in ("trim_no_trim_point.log", "trim_missing_coupler_lag.log", "trim_garbled.log"):
             with self.subTest(name=name), self.assertRaises(ValueError):
                 evaluate(read_figures((CASES / name).read_text()), NO_CORRECTION)
 
@@ -94,6 +126,16 @@ class BadInput(unittest.TestCase):
         lonely.update(run("s30", 27.0, 3.0, 90.0))
         with self.assertRaises(ValueError):
             evaluate(lonely, NO_CORRECTION)
+
+    def test_states_missing_or_not_the_mean(self):
+        figures = chopped(corner(3.3), (0.1, -0.1, 0.1, -0.1))
+        del figures["state2_lag_deg_m40"]
+        with self.assertRaises(ValueError):
+            evaluate(figures, NO_CORRECTION)
+        figures = chopped(corner(3.3), (0.1, -0.1, 0.1, -0.1))
+        figures["state2_lag_deg_m40"] += 0.05
+        with self.assertRaises(ValueError):
+            evaluate(figures, NO_CORRECTION)
 
     def test_command_fails_without_its_log(self):
         environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "no_such_run"))

@@ -28,7 +28,8 @@ def bars(prefix, x, y, top, bottom, count, length, note):
     out.append('T {%s} %g %g 0 0 0.2 0.2 {}' % (note, x + 20, y - 60))
 
 
-ports = [('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'outp'), ('opin', 'outn')]
+ports = [('iopin', 'vss'), ('ipin', 'inp'), ('ipin', 'inn'), ('opin', 'outp'), ('opin', 'outn'),
+         ('ipin', 'sensep'), ('ipin', 'sensen'), ('iopin', 'cm')]
 for i, (kind, net) in enumerate(ports):
     out.append('C {%s.sym} -400 %d 0 0 {name=p%d lab=%s}' % (kind, -500 + 40 * i, i + 1, net))
 
@@ -36,11 +37,11 @@ for i, (kind, net) in enumerate(ports):
 cap('CCP', 0, -300, 'outp', 'inp', 36.5, '2 pf, bottom plate on the driven side')
 cap('CCN', 300, -300, 'outn', 'inn', 36.5, 'matches ccp')
 
-# bias to the input common mode, 4 x 1.25 meg rhigh bars each
+# bias to a common-mode level shared by both couplers, 4 x 1.25 meg rhigh bars each
 bars('RBP', 0, -100, 'outp', 'cm', 4, 423, '5 meg, 16 khz corner with ccp')
 bars('RBN', 0, 50, 'outn', 'cm', 4, 423, 'matches rbp')
-bars('RMP', 400, -100, 'inp', 'cm', 4, 423, 'cm follows the input common mode')
-bars('RMN', 400, 50, 'inn', 'cm', 4, 423, 'matches rmp')
+bars('RMP', 400, -100, 'sensep', 'cm', 4, 423, 'cm follows the sensed pair, which carries no dc current')
+bars('RMN', 400, 50, 'sensen', 'cm', 4, 423, 'matches rmp')
 
 with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), 'coupler.sch'), 'w') as sch:
     sch.write('\n'.join(out) + '\n')

@@ -15,8 +15,8 @@ rsrcn srcn refn 10k
 xbias 0 iref tailf tail1 tailin rep ibr ibs ibuf bias_mirrors
 xinput vdd 0 refp refn a b tailin rep ibuf input_stage
 xcore vdd 0 a b f g tailf tail1 allpass_core
-xcplref 0 a b ac bc coupler
-xcplsig 0 f g fc gc coupler
+xcplref 0 a b ac bc a b cm coupler
+xcplsig 0 f g fc gc a b cm coupler
 vibr ibr 0 1
 vibs ibs 0 1
 cwa a 0 10f
@@ -27,6 +27,7 @@ cwac ac 0 10f
 cwbc bc 0 10f
 cwfc fc 0 10f
 cwgc gc 0 10f
+cwcm cm 0 10f
 cwtailf tailf 0 10f
 cwtail1 tail1 0 10f
 cwtailin tailin 0 10f
