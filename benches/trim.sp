@@ -188,28 +188,35 @@ foreach name $names
   echo "comparator_share_deg_$name = $&share"
 
   * the core's own crossings in state 0, a diagnostic: a part whose output offset exceeds its
-  * swing never crosses and still reads through the couplers
+  * swing never crosses and still reads through the couplers, so the crossings are measured only
+  * where the output passes zero by a tenth of its swing on both sides, because a failed measure
+  * would void the run
   let core_in = v(x1.a) - v(x1.b)
   let core_out = v(x1.f) - v(x1.g)
-  let core_sum = 0
-  let core_edges = 0
-  foreach k 4 5
-    foreach edge rise fall
-      let t_in = -1
-      let t_out = -1
-      meas tran t_in when core_in=0 $edge=$k
-      meas tran t_out when core_out=0 $edge=1 td=$&t_in
-      if t_in > 0 and t_out > 0
+  let t_from = 3 * period
+  let t_to = 6 * period
+  meas tran out_high max core_out from=$&t_from to=$&t_to
+  meas tran out_low min core_out from=$&t_from to=$&t_to
+  let margin = (out_high - out_low) / 10
+  if out_high > margin and out_low < -margin
+    let core_sum = 0
+    foreach k 4 5
+      foreach edge rise fall
+        let t_in = -1
+        let t_out = -1
+        meas tran t_in when core_in=0 $edge=$k
+        meas tran t_out when core_out=0 $edge=1 td=$&t_in
+        if t_in < 0 or t_out < 0
+          echo "trim: the core's crossing $edge $k missing in run $name"
+          quit 1
+        end
         let core_sum = core_sum + (t_out - t_in) / period * 360
-        let core_edges = core_edges + 1
       end
     end
-  end
-  if core_edges = 4
-    let core_lag = core_sum / core_edges
+    let core_lag = core_sum / 4
     echo "core_lag_deg_$name = $&core_lag"
   else
-    echo "note: the core's output did not cross zero in run $name"
+    echo "note: the core's output does not cross zero in run $name"
   end
   let t_from = 4 * period
   let t_to = t_one

@@ -10,11 +10,15 @@ Block diagram
 
 ::
 
-    refp --> input_stage --a,b--+----------------------> allpass_core --f,g--> coupler --> comparator (sig) --> cmp_sig --+
-    (sine)                      +--> coupler --> comparator (ref) --> cmp_ref ---------------------------------------------+
-    iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases       clk --> phase_acc --> phase_count, period_count, done, error
+    refp --> input_stage --a,b--+------------------> allpass_core --f,g--> coupler --+
+    (sine)                      +--> coupler ------------------------------------------+--> chopper --> comparator R --> cmp_ref --+
+                                                                                       |           --> comparator S --> cmp_sig --+
+    iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases         |                                          |
+    clk --> phase_acc --> chop_pol, chop_chan ------------------------------------------+    phase_count, period_count, done, error <--+
 
-The reference comparator senses a and b at the core's own input, so every lag ahead of the core is common to both channels and cancels. The core's DC gain from (a, b) to (f, g) is +1, and f drives the signal comparator's plus input. Each comparator sees its input through an identical coupler, which removes the DC difference between its two inputs. An offset left there would combine with the even harmonics of the drive and move the mean of the rising and falling edges.
+The reference channel senses a and b at the core's own input, so every lag ahead of the core is common to both channels and cancels. The core's DC gain from (a, b) to (f, g) is +1, and in the chopper's landed state f reaches the plus input of comparator S. Each channel passes through an identical coupler, which removes the DC difference between its two outputs, and both couplers bias their outputs to one common-mode level taken from a and b, so both comparators always sit at the same input common mode.
+
+The chopper puts each comparator input on one of the four coupler outputs. Its two controls give four states: the landed wiring, the polarity exchange of both comparators (each comparator's inputs swapped, so both outputs invert together), the channel exchange (comparator R on the signal channel and S on the reference channel), and both. phase_acc steps through the four states in every window, with equal numbers of counted periods in each, so each comparator's offset enters the lag with both signs and each comparator's delay with both signs, and their mean cancels. An offset on a wave that is not symmetric about its crossing moves the mean of the rising and falling edges, and only the polarity exchange turns that error round. The chopper is two level shifters from vddd to vdd and sixteen sg13_hv NMOS switches in a polarity stage and a channel stage. Each level shifter pulls its falling output down at once and lets its rising output follow through a weak PMOS, so every switch breaks before the next makes.
 
 Ports
 -----
@@ -46,12 +50,18 @@ The analog top cell is padphasetemp (spice/padphasetemp.spice).
    * - refn
      - input
      - the sine's DC level through the same impedance, not connected inside (the input stage matches its impedance with a capacitor)
+   * - chop_pol
+     - input
+     - polarity exchange of both comparators when high, vddd logic level, from phase_acc's chop[0]
+   * - chop_chan
+     - input
+     - channel exchange when high, vddd logic level, from phase_acc's chop[1]
    * - cmp_ref
      - output
-     - reference comparator, 1.2 V logic level
+     - comparator R, 1.2 V logic level; the reference channel in the states without channel exchange
    * - cmp_sig
      - output
-     - signal comparator, 1.2 V logic level
+     - comparator S, 1.2 V logic level; the signal channel in the states without channel exchange
 
 phase_acc (rtl/phase_acc.sv) counts on both edges of clk, so its quantisation step is half a clock period (7.8 ns).
 
@@ -78,11 +88,15 @@ phase_acc (rtl/phase_acc.sv) counts on both edges of clk, so its quantisation st
    * - window
      - input
      - 8
-     - reference periods per measurement, 0 means 256
+     - reference periods per measurement, blanked periods included, 0 means 256; 180 gives 1 ms
    * - cmp_ref, cmp_sig
      - input
      - 1
      - comparator outputs, sampled on both clock edges, each through two flops
+   * - chop
+     - output
+     - 2
+     - chopping state, chop[0] polarity and chop[1] channel exchange, to chop_pol and chop_chan
    * - busy
      - output
      - 1
@@ -94,7 +108,7 @@ phase_acc (rtl/phase_acc.sv) counts on both edges of clk, so its quantisation st
    * - error
      - output
      - 1
-     - edge counts of the two channels differ by more than one, or no edge for 1024 clocks
+     - edge counts of the two comparators differ by more than one within a state's counted periods, or no edge for 1024 clocks
    * - phase_count
      - output
      - 24
@@ -104,7 +118,9 @@ phase_acc (rtl/phase_acc.sv) counts on both edges of clk, so its quantisation st
      - 24
      - half clock periods in the window
 
-Both counts are in half clock periods (7.8 ns), two for each clock, so the lag formula is the same as with one edge. The falling-edge samples are single flops, retimed to the rising edge before any logic sees them, and every adder and count register is on the rising edge. The window opens on a rising edge of cmp_ref, resolved to half a clock, and lasts ``window`` reference periods. Each channel ignores a second edge within 16 clocks of an accepted one. The lag is 180 x phase_count / period_count in degrees. Both comparator edges are counted, so comparator offsets cancel to first order. A window of 192 periods takes 1.06 ms. A reading with error asserted must be discarded.
+Both counts are in half clock periods (7.8 ns), two for each clock, so the lag formula is the same as with one edge. The falling-edge samples are single flops, retimed to the rising edge before any logic sees them, and every adder and count register is on the rising edge. The window opens on a rising edge of cmp_ref, resolved to half a clock, and lasts ``window`` reference periods, counted as rises of cmp_ref. Each channel ignores a second edge within 16 clocks of an accepted one. The lag is 180 x phase_count / period_count in degrees. Both comparator edges are counted, so comparator offsets cancel to first order on a symmetric wave. A reading with error asserted must be discarded.
+
+The window is split into four states of floor(window / 4) periods, in the order 00, 01, 11, 10 of chop, so that every toggle changes one control. The first 4 periods of each state are blanked: neither count runs in them. The first holds the toggle, and the other three let the couplers settle from the charge that a polarity exchange moves (see Chopper). A window of 180 periods (0.997 ms) therefore counts 4 x 41 = 164 periods. A window shorter than 20 periods runs as 20, one counted period a state, and a window that is not a multiple of four drops its last one to three periods. A toggle waits for the accepted rise of the lagging comparator, cmp_sig while the channels are not exchanged and cmp_ref while they are. Both waves are then on one side for 180 deg less the lag, 1.2 us to 1.6 us, against about 0.3 us of comparator, synchroniser and level-shifter delay, so a channel exchange moves no comparator output and a polarity exchange inverts both outputs together. The first state of a window toggles to 00 in its first period if the chopper was left elsewhere, and chop holds between windows. The edge balance is checked over each state's counted periods, so a toggle never asserts error, and the silence timer runs over the whole window, so a dead comparator does.
 
 Operating conditions
 --------------------
@@ -144,7 +160,7 @@ Operating conditions
      - 64 MHz
      - vddd logic levels
 
-f_ref is the extracted core's small-signal f0 at 27 C (180.63 kHz, ac bench at tt, extracted core, run on 2026-12-25), rounded so that 64 MHz / f_ref = 354.618. Its fractional part near 0.618 spreads the clock's phase evenly over the comparator edges, so the quantisation averages out over a window. 64 MHz / f_ref must stay away from ratios of small integers, because near such a ratio the clock meets the edges at only a few phases and the counts no longer average.
+f_ref is 64 MHz / 354.618 = 180.48 kHz. The extracted core's small-signal f0 at 27 C is 180.63 kHz (ac bench at tt, extracted core, run on 2026-12-25), and f_ref sits 0.09 % below it by choice. The clock ratio was set to the integer plus 0.618 nearest to 64 MHz / f0 (354.32), not rounded from f0, and that fractional part spreads the clock's phase evenly over the comparator edges, so the quantisation averages out over a window, and w / w0 at 27 C is then 0.9991 instead of 1, which moves the lag at 27 C by 0.05 deg and is part of the trim. 64 MHz / f_ref must stay away from ratios of small integers, because near such a ratio the clock meets the edges at only a few phases and the counts no longer average.
 
 The reading law assumes that iref, which sets If, and f_ref, which sets w, keep their values from the trim. A relative change e of either moves the reading by about e T, which is 0.36 C for 0.1 % at 85 C (from the reading law, model). When f_ref is divided from the 64 MHz clock, the clock's own drift enters the same way.
 
@@ -237,10 +253,10 @@ Trim
 Each part is trimmed once, at 27 C and 3.3 V, with iref, the reference sine and the clock as in operation.
 
 1. Hold the part at 27 C and vdd at 3.3 V until it has settled.
-2. Run 16 measurements with a window of 192 periods, and discard any that ends with error asserted.
+2. Run 16 measurements with a window of 180 periods, and discard any that ends with error asserted.
 3. Store the mean of the 16 lags, 180 x phase_count / period_count each, as phi_trim.
 
-phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.032 C rms at tt, 0.037 C rms at slow_cold and 0.031 C rms at fast_hot (model bench, CI run of commit 2fd5b16), and trim_error carries three times that. In operation each reading is one window of 192 periods, read through the reading law with phi_trim, a and b.
+phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.032 C rms at tt, 0.037 C rms at slow_cold and 0.031 C rms at fast_hot (model bench, CI run of commit 2fd5b16), and trim_error carries three times that. In operation each reading is one window of 180 periods, read through the reading law with phi_trim, a and b.
 
 The part's temperature at the trim must be known. An error in it reappears in every reading, scaled by T / 300.15 K (from the reading law, model).
 
@@ -283,7 +299,7 @@ phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with I
 
 The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
 
-The reading noise of one window of 192 periods (resolution_c_rms) is estimated from .noise and is not a transient noise simulation. The noise at each comparator input is referred back through the comparator's first stage. The input stage's noise reaches both comparators, the signal comparator a lag later through the all-pass, and it cancels near f_ref. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least.
+The reading noise of one window of 180 periods, 164 of them counted (resolution_c_rms), is estimated from .noise and is not a transient noise simulation. The noise at each comparator input is referred back through the comparator's first stage. The input stage's noise reaches both comparators, the signal comparator a lag later through the all-pass, and it cancels near f_ref. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least.
 
 The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.188 C, 0.123 C and 0.250 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the CI run of commit 2fd5b16.
 

@@ -103,3 +103,33 @@ Agree bench time-out under a full CI load
 -----------------------------------------
 
 In a clean-clone CI run of 2026-12-25 the agree bench's transient of the whole chain had not finished after signoff's 10 minutes at any of the three corners, so model_agreement had no value and the coupler fault that it guards could catch nothing. Alone on the machine the same bench takes 3.1 minutes at tt, but ngspice used about two cores for it (5.5 minutes of processor time), because the trim deck that it reuses, and the ac, bias_mirrors, dc, psr, startup, supply and top decks, did not set num_threads=1 as the block decks did. With eight such runs at once the threads outnumbered the cores. Every deck now sets num_threads=1. The agree bench at tt then takes 2.9 minutes on one core and prints the same lags to the last digit (0.1632 deg), and the trim bench at tt the same lags as in that CI run. The same review found that ``let off_trim = abs(vdd_corner - 3.3) > 1e-6`` in the trim deck wrote an empty file named 1e-6, because ngspice reads ``>`` in a let line as a redirection. It still gave the right answer, since the difference alone is zero only at 3.3 V, and it now reads ``gt``.
+
+Chopper size and simulation time
+--------------------------------
+
+The first chopper had one transmission gate per state and output, 32 devices, and a five-input NOR per state whose weak series pull-up set the break-before-make gap, 100 devices in all. It worked at every corner (chopper bench), but the model's comparator run with it took 42 s of processor time against 5 s without it, and every whole-chain transient grew by about a sixth. The chopper is now two level shifters and sixteen sg13_hv NMOS switches of 0.5/0.45 um in a polarity stage and a channel stage, 28 devices. Each level shifter's falling output is pulled down at once and its rising output follows through the weak PMOS, so the switches break before they make by 1.2 ns to 1.5 ns with no logic of their own. A switch pair passes the common mode, which sits two VBE and 0.31 V below vdd, with 10 kohm to 22 kohm (chopper bench at the three corners).
+
+Level-shifter flip with fast control edges
+------------------------------------------
+
+With 0.5 ns control edges from the bench ngspice stopped with a timestep too small at the level shifter's output during a polarity toggle, at the same instant in every variant tried: pull-downs of 1 um instead of 2 um, a slower thin-oxide inverter, and 2 fF of gate capacitance on each output. The input inverter's edge pulls the held-low output about 0.4 V below ground through the pull-down's gate-drain capacitance before the latch flips (chopper bench at tt). With 2 ns control edges the same runs complete, so the benches drive the chopper with 2 ns edges.
+
+Digital sequencer in the trim bench
+-----------------------------------
+
+The trim bench first placed its toggles with an XSPICE sequencer, bridges on the comparator outputs and flops clocked by the lagging comparator. At 0 C in the law fit's sweep the first transient step then failed with too many iterations without convergence. An analog-to-digital bridge on the comparator outputs alone, with the chopper present, was enough to cause it, and neither a larger iteration limit, the trapezoidal method, a smaller first step nor hysteresis in the bridge helped. At 0.5 C the same run completed. The bench now has no XSPICE element. Each run first takes the signal coupler's phase at f_ref from an .ac analysis and then places each toggle 0.2 us after the zero crossing of the signal wave on which the lagging comparator rises, through plain PWL sources.
+
+Blanking after a polarity toggle
+--------------------------------
+
+A polarity toggle swaps each comparator's input capacitance, about 65 fF with the switches, between two coupler outputs that differ by the wave's differential voltage, and leaves 0.6 mV to 1.0 mV on the couplers. That takes 4.3 to 5.0 periods to fall below 0.1 mV at tt, 7.1 to 8.1 at slow_cold and 2.6 to 2.9 at fast_hot (chopper bench). Blanking 8 periods in each state would leave 148 counted periods in a 1 ms window instead of 164 and push the resolution to the specification's limit. The trim bench at slow_cold and 27 C, measuring the first period after the blanking, read a mean lag of the four states 0.048 deg, 0.030 deg and 0 deg below its value with 8 blanked periods, with 3, 4 and 8 blanked periods. The first counted period after 4 blanked ones thus carries 0.03 deg, and the error decays with the coupler's time constant, 2.6 periods there, so over the 41 counted periods of a state it averages to about 0.002 deg, 0.01 C. phase_acc blanks 4 periods. The trim bench reads the first period after them and so carries more of this error than a reading does.
+
+Comparator run of the error model
+---------------------------------
+
+The model's comparator run first put the chopper between the couplers and the comparators and stepped it through the four states in one transient. It took 40 s of processor time a point with the first chopper and 21 s with the lean one, against 5 s before, at five points of every one of 63 model runs. Its sources are pure sines, and a pure sine with its inputs swapped is the same sine half a period later, so a polarity exchange returns exactly the delays of the state it starts from. The run now drives both comparators through their couplers without the chopper, trades the two channels' swings at the sixth zero crossing, which is the channel exchange, and takes the mean of the two states (4.5 s). After the couplers' bias resistors moved to the reference pair, the same run first loaded only the reference channel's 50 kohm sources with them, and its comparator term read -0.37 deg against +0.04 deg for the transistors' comparator share at tt. Both couplers now sense the reference sources themselves.
+
+Startup bench with 10 ns steps
+------------------------------
+
+To save processor time the startup bench was run with 10 ns steps in place of 5 ns. Case 13, the reference level step, stopped with a timestep too small at an input-pair npn at 0.49 us (tt). The bench keeps 5 ns steps.

@@ -1,14 +1,15 @@
 # padphasetemp
 
-padphasetemp is a microwatt on-die temperature sensor IP for IHP SG13G2. A translinear all-pass filter, the signal-differencing current-tunable phase shifter, is driven at a fixed reference frequency. Its corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) tracks absolute temperature. Two continuous-time comparators square the filter's input and output, and the phase_acc logic counts the time between their edges on both edges of a 64 MHz clock. A reading law turns the lag into temperature after a one-point trim at 27 C. The sensor is specified to read within 2 C after that trim from a 3.0 V to 3.6 V supply over -40 C to 85 C, and draws about 13 uA.
+padphasetemp is a microwatt on-die temperature sensor IP for IHP SG13G2. A translinear all-pass filter, the signal-differencing current-tunable phase shifter, is driven at a fixed reference frequency. Its corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) tracks absolute temperature. Two continuous-time comparators square the filter's input and output through a chopper that exchanges their inputs and their channels in four states, and the phase_acc logic steps the chopper and counts the time between the comparators' edges on both edges of a 64 MHz clock. A reading law turns the lag into temperature after a one-point trim at 27 C. The sensor is specified to read within 2 C after that trim from a 3.0 V to 3.6 V supply over -40 C to 85 C, and draws about 13 uA.
 
 ```
- refp --> input_stage --a,b--+----------------------> allpass_core --f,g--> coupler --> comparator (sig) --> cmp_sig --+
- (sine)                      +--> coupler --> comparator (ref) --> cmp_ref ---------------------------------------------+
- iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases       clk --> phase_acc --> phase_count, period_count, done, error
+ refp --> input_stage --a,b--+----------------> allpass_core --f,g--> coupler --+
+ (sine)                      +--> coupler ---------------------------------------+--> chopper --> comparator R --> cmp_ref --+
+ iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases     |           --> comparator S --> cmp_sig --+
+ clk --> phase_acc --> chop_pol, chop_chan --------------------------------------+   phase_count, period_count, done, error <--+
 ```
 
-The reference comparator senses a and b at the core's own input, so every lag ahead of the core is common to both channels and cancels. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, operating conditions, supply current by block, the reading law and trim procedure, the error model, the curves and the changes from the published circuit.
+The reference channel senses a and b at the core's own input, so every lag ahead of the core is common to both channels and cancels. phase_acc steps the chopper through the landed wiring, the polarity exchange of both comparators, both exchanges and the channel exchange in every window, with equal counted periods in each, so the comparators' offsets and delays leave the reading. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the ports, operating conditions, supply current by block, the reading law and trim procedure, the error model, the curves and the changes from the published circuit.
 
 ## Results
 
