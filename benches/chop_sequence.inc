@@ -8,7 +8,7 @@
 .param chop_arm2 = 'chop_arm1 + (chop_blank + chop_measured + 0.5) / fref'
 .param chop_arm3 = 'chop_arm2 + (chop_blank + chop_measured + 0.5) / fref'
 * about the comparator's rise and phase_acc's two synchroniser clocks
-.param chop_delay = 0.2u
+.param chop_delay = 0.4u
 .csparam arm1 = 'chop_arm1'
 .csparam arm2 = 'chop_arm2'
 .csparam arm3 = 'chop_arm3'

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements, and a second set of cases was raised later against the same plan. The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
+The plan was reviewed before design work by reading it against the requirements, a second set of cases was raised later against the same plan, and a third review of the landed design led to comparator chopping (cases T1 to P5). The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,28 @@ The plan was reviewed before design work by reading it against the requirements,
      - minor
      - Both comparators sit behind identical couplers. A planted fault that wires the signal comparator past its coupler fails the model's agreement with the transistors.
      - Fault signal_coupler_bypassed (row model_agreement).
+   * - T1
+     - Comparator offsets against a 16 mV drive set the error across mismatch. Sample 11 of 20 at tt read -1.37 C and +1.63 C at -40 C and 85 C on the transistors (trim bench), and the comparators' delay difference moved 0.36 deg and 0.30 deg of it. The core's mismatch leaves an offset and even harmonics on f - g, so an offset comparator moves the mean of its two edges, with a sign that only a polarity exchange turns round.
+     - serious
+     - The chopper cell exchanges each comparator's inputs and the two channels, and phase_acc steps it through four states with equal counted periods in every window. The trim bench reads the mean lag of the four states. @T1FIX@
+     - Row trim_error_mismatch (trim bench, 20 samples at tt), ``make trim-samples`` at every corner (doc/trim_samples.rst).
+   * - T5
+     - The reading followed vddd, the logic supply: 0.58 C/V at tt, 27 C, because each comparator's delay moves 88 ns/V and the two channels sat at different common modes (1.75 V and 1.45 V).
+     - minor
+     - Both couplers bias their outputs to one common mode taken from a and b, so the chopper's channel exchange moves no comparator's common mode. What remains comes from the channels' different swings. @T5FIX@
+     - Row vddd_shift (psr bench, vddd 1.08 V and 1.32 V at the corner's vdd, 0.5 C/V).
+   * - T6
+     - CI used about 210 processor-minutes, and the swapped-comparator fault reran the trim bench at every corner.
+     - minor
+     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. Four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt), the harmonic row shares the trim bench's run with trim_error_transistors, the model's comparator run trades the channels' swings within one 9-period transient, and the top bench counts the shortest window, 20 periods. @T6FIX@
+     - The processor time of .ci/run, recorded in the README.
+   * - P1
+     - A toggle after an accepted rise of cmp_ref adds edges: the reference wave is just past its crossing and the signal wave still negative, so a channel exchange there makes one comparator fall and rise again and the other miss a rise, and the error flag rises on a good part.
+     - serious
+     - phase_acc toggles after the lagging comparator's accepted rise, cmp_sig while the channels are not exchanged and cmp_ref while they are, when both waves are positive for 1.2 us to 1.6 us. The toggle's period and three settling periods are blanked in each state, by count of periods, and the edge balance is checked over each state's counted periods.
+     - Row logic_bench: toggles at each phase of the two waves over lags of 60 deg to 120 deg, a dead channel in each state, windows of 20 to 256 periods, reset in each state. Fault toggle_after_reference_rise.
+   * - P5
+     - Chopping does not cancel what the two channels' waves do differently: with identical comparators the exchanged mean still differs by the common-mode dependence of their delays.
+     - minor
+     - The couplers share one common mode (T5), and vddd has a row of its own.
+     - Row vddd_shift at every corner.

@@ -60,11 +60,12 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 |---|---|---|
 | `make` | netlists the leaf cells, compiles phase_acc for d_cosim, draws the core and extracts it | 1 minute |
 | `make sim` | runs the whole circuit with phase_acc at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 4 minutes, silent until the end |
-| `make logic-tb` | runs the self-checking phase_acc testbench in Icarus | 30 seconds |
+| `make logic-tb` | runs the self-checking phase_acc testbench in Icarus | 1 minute |
 | `make flow` | runs phase_acc through the kit's OpenROAD flow in build/flow up to the routed design; the flow's own `make lvs` fails as installed and is not run | 3 minutes |
 | `make law-fit` | fits the reading law's correction on the typical design | 6 minutes |
 | `make harmonics` | runs each source harmonic alone at four phases and writes doc/harmonics.rst and benches/harmonics_worst.inc | 7 minutes, timed before every deck ran on one ngspice thread |
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
+| `make trim-samples` | runs the trim bench with 20 mismatch samples at tt, slow_cold and fast_hot and writes doc/trim_samples.rst | @TRIMSAMPLES@ |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
 | `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 39 minutes, most of it in signoff run |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
@@ -78,7 +79,7 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells allpass_core, bias_mirrors (hand-written), input_stage, comparator and coupler (typed out by the scripts beside them) |
+| xschem/ | leaf cells allpass_core, bias_mirrors (hand-written), input_stage, comparator, coupler and chopper (typed out by the scripts beside them) |
 | spice/ | the hand-written top netlist and f_ref |
 | layout/ | the Magic drawing script, its make rules and the plot script |
 | benches/ | ngspice benches, one for each transistor row, and block benches |
