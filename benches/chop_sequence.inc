@@ -7,7 +7,7 @@
 .param chop_arm1 = '(4 + chop_measured) / fref'
 .param chop_arm2 = 'chop_arm1 + (chop_blank + chop_measured + 0.5) / fref'
 .param chop_arm3 = 'chop_arm2 + (chop_blank + chop_measured + 0.5) / fref'
-* about the comparator's rise and phase_acc's two synchroniser clocks
+* later than the lagging comparator's own rise at every corner, which phase_acc waits for
 .param chop_delay = 0.4u
 .csparam arm1 = 'chop_arm1'
 .csparam arm2 = 'chop_arm2'
