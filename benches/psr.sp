@@ -30,8 +30,6 @@ x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
 .control
 set num_threads=1
 save v(cmp_ref) v(cmp_sig) v(chop_pol) v(chop_chan) v(x1.fc) v(x1.gc)
-let t_end = (4 + measured + 3 * (blank + measured + 0.5)) / fref
-set t_stop = "$&t_end"
 let vdd_corner = corner_vdd
 let vddd_corner = corner_vddd
 set vc = "$&vdd_corner"
@@ -62,14 +60,21 @@ foreach case 1 2 3 4 5
     alterparam vddd = $logic_supplies[$case]
     reset
     alter @vsrcp[sin] = [ 1.65 $amplitudes[$case] $&fref ]
-    * toggle times: the signal coupler's phase at fref from the source gives its zero crossings
+
+    * toggle times: the signal coupler's phase at fref from the source gives its zero crossings,
+    * as fractions of a period
     ac lin 1 $&fref $&fref
-    let crossing = (-cph(v(x1.fc) - v(x1.gc)) / (2 * pi)) * period
-    let rising = crossing / period - floor(crossing / period)
+    let crossing = -cph(v(x1.fc) - v(x1.gc)) / (2 * pi)
+    let rising = crossing - floor(crossing)
     let falling = rising + 0.5 - floor(rising + 0.5)
-    let toggle1 = arm1 + period * (rising - arm1 / period - floor(rising - arm1 / period)) + toggle_delay
-    let toggle2 = arm2 + period * (falling - arm2 / period - floor(falling - arm2 / period)) + toggle_delay
-    let toggle3 = arm3 + period * (falling - arm3 / period - floor(falling - arm3 / period)) + toggle_delay
+    let segment = (blank + measured - 0.5) * period
+    let toggle1 = (floor(arm / period - rising) + 1 + rising) * period + toggle_delay
+    let search = (toggle1 + segment - toggle_delay) / period
+    let toggle2 = (floor(search - falling) + 1 + falling) * period + toggle_delay
+    let search = (toggle2 + segment - toggle_delay) / period
+    let toggle3 = (floor(search - falling) + 1 + falling) * period + toggle_delay
+    let t_end = toggle3 + segment + period / 10
+    set t_stop = "$&t_end"
     let high = $logic_supplies[$case]
     let ramp1 = toggle1 + 2n
     let ramp2 = toggle2 + 2n

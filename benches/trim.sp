@@ -12,6 +12,7 @@ padphasetemp trim: lag in the four chopping states at -40 C, 27 C and 85 C, read
 .param chop_blank = 4
 .param chop_measured = 1
 .param supply_points = 1
+.param trim_point = 1
 .param fit_sweep = 0
 .param harmonic_level = -200
 .param sweep_k = 0
@@ -24,6 +25,7 @@ padphasetemp trim: lag in the four chopping states at -40 C, 27 C and 85 C, read
 .csparam half_vddd = 'vddd / 2'
 .csparam corner_vdd = 'vdd'
 .csparam supply_runs = 'supply_points'
+.csparam trim_runs = 'trim_point'
 .csparam fit_runs = 'fit_sweep'
 .csparam level_db = 'harmonic_level'
 .csparam harmonic_k = 'sweep_k'
@@ -53,9 +55,6 @@ set num_threads=1
 save v(cmp_ref) v(cmp_sig) v(chop_pol) v(chop_chan) v(x1.a) v(x1.b) v(x1.f) v(x1.g)
 + v(x1.ac) v(x1.bc) v(x1.fc) v(x1.gc)
 set threshold = "$&half_vddd"
-* the last state's measured edges end within blank + measured - 0.5 periods of its toggle
-let t_end = (4 + measured + 3 * (blank + measured + 0.5)) / fref
-set t_stop = "$&t_end"
 let vdd_corner = corner_vdd
 set vc = "$&vdd_corner"
 
@@ -69,7 +68,7 @@ if fit_runs > 0.5
   set temps = ( $temps -20 0 50 70 )
   set supplies = ( $supplies $vc $vc $vc $vc )
 end
-let off_trim = abs(vdd_corner - 3.3) gt 1e-6
+let off_trim = abs(vdd_corner - 3.3) gt 1e-6 and trim_runs gt 0.5
 if off_trim
   set names = ( $names trim )
   set temps = ( $temps 27 )
@@ -98,14 +97,21 @@ foreach name $names
   reset
   option temp=$run_temp
   let logic_level = half_vddd * 2
-  * toggle times: the signal coupler's phase at fref from the source gives its zero crossings
+
+  * toggle times: the signal coupler's phase at fref from the source gives its zero crossings,
+  * as fractions of a period
   ac lin 1 $&fref $&fref
-  let crossing = (-cph(v(x1.fc) - v(x1.gc)) / (2 * pi)) * period
-  let rising = crossing / period - floor(crossing / period)
+  let crossing = -cph(v(x1.fc) - v(x1.gc)) / (2 * pi)
+  let rising = crossing - floor(crossing)
   let falling = rising + 0.5 - floor(rising + 0.5)
-  let toggle1 = arm1 + period * (rising - arm1 / period - floor(rising - arm1 / period)) + toggle_delay
-  let toggle2 = arm2 + period * (falling - arm2 / period - floor(falling - arm2 / period)) + toggle_delay
-  let toggle3 = arm3 + period * (falling - arm3 / period - floor(falling - arm3 / period)) + toggle_delay
+  let segment = (blank + measured - 0.5) * period
+  let toggle1 = (floor(arm / period - rising) + 1 + rising) * period + toggle_delay
+  let search = (toggle1 + segment - toggle_delay) / period
+  let toggle2 = (floor(search - falling) + 1 + falling) * period + toggle_delay
+  let search = (toggle2 + segment - toggle_delay) / period
+  let toggle3 = (floor(search - falling) + 1 + falling) * period + toggle_delay
+  let t_end = toggle3 + segment + period / 10
+  set t_stop = "$&t_end"
   let high = logic_level
   let ramp1 = toggle1 + 2n
   let ramp2 = toggle2 + 2n

@@ -13,7 +13,8 @@ TRIM_DECK = ROOT / "benches/trim.sp"
 
 
 def transient_deck(header, netlist, options):
-    """The trim bench's deck without harmonics or supply points, on this run's models, cells and options."""
+    """The trim bench's deck without harmonics, supply points or a separate trim point, on this run's
+    models, cells and options."""
     lines = TRIM_DECK.read_text().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}", f".option {options}"]
     for line in lines[1:]:
@@ -22,9 +23,11 @@ def transient_deck(header, netlist, options):
         line = line.replace(".include ../", f".include {ROOT}/")
         line = re.sub(r"^\.include (\w+\.inc)$", rf".include {ROOT}/benches/\1", line)
         line = re.sub(r"^\.param supply_points = \S+$", ".param supply_points = 0", line)
+        line = re.sub(r"^\.param trim_point = \S+$", ".param trim_point = 0", line)
         deck.append(line)
     text = "\n".join(deck) + "\n"
-    if ".param supply_points = 0" not in text or ".param harmonic_level = -200" not in text:
+    if (".param supply_points = 0" not in text or ".param harmonic_level = -200" not in text
+            or ".param trim_point = 0" not in text):
         raise BlockRunError("the trim deck no longer has its supply and harmonic settings")
     return text
 
@@ -55,7 +58,7 @@ def main():
         runs = BlockRuns(folder, header, netlist)
         supplies = sorted({corner_vdd, em.TRIM_POINT[1]})
         points, _, drive = runs.chain(corner_vdd, temps=TEMPS, supplies=supplies, noise_temps=())
-        keys = [(t_c, corner_vdd) for t_c in TEMPS] + [em.TRIM_POINT] * (corner_vdd != em.TRIM_POINT[1])
+        keys = [(t_c, corner_vdd) for t_c in TEMPS]
         delay = runs.comparators(points, keys)
         model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)
 

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from model import error_model as em
-from model.blocks import END_TEMPS, SUPPLIES, TEMPS, BlockRunError, BlockRuns
+from model.blocks import END_TEMPS, TEMPS, BlockRunError, BlockRuns
 from model.reading_law import ReadingLaw, load_correction
 
 NOISE_SIGMAS = 3
@@ -22,9 +22,7 @@ def environment():
 
 
 def comparator_keys(corner_vdd):
-    keys = [(t_c, corner_vdd) for t_c in END_TEMPS]
-    keys += [(27.0, vdd) for vdd in SUPPLIES if vdd != corner_vdd]
-    return keys
+    return [(t_c, corner_vdd) for t_c in END_TEMPS]
 
 
 def record_temps():

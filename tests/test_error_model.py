@@ -220,5 +220,19 @@ class Inputs(unittest.TestCase):
             self.assertNotIn(" = ", done.stdout)
 
 
+class ComparatorTerm(unittest.TestCase):
+    def test_other_supplies_take_the_corner_supply_fit(self):
+        delay = {(-40.0, 3.0): 1e-9, (27.0, 3.0): 2e-9, (85.0, 3.0): 4e-9}
+        self.assertEqual(em.delay_at(delay, (27.0, 3.0)), 2e-9)
+        self.assertAlmostEqual(em.delay_at(delay, (27.0, 3.6)), 2e-9, delta=1e-15)
+        self.assertAlmostEqual(em.delay_at(delay, (85.0, 3.3)), 4e-9, delta=1e-15)
+        between = em.delay_at(delay, (50.0, 3.6))
+        self.assertTrue(2e-9 < between < 4e-9)
+
+    def test_two_temperatures_are_not_enough(self):
+        with self.assertRaises(ValueError):
+            em.delay_at({(-40.0, 3.0): 1e-9, (85.0, 3.0): 4e-9}, (27.0, 3.0))
+
+
 if __name__ == "__main__":
     unittest.main()
