@@ -10,12 +10,12 @@ padphasetemp top: whole circuit with phase_acc
 
 .param tref = '1 / fref'
 .param tclk = '1 / 64e6'
-.param window = 24
+.param window = 20
 .param tstart = '0.3 * tref'
-.param tstop = '26.2 * tref'
+.param tstop = '22.2 * tref'
 .param harmonic = '0.1 * 10 ** (-50 / 20)'
 .csparam tref = '1 / fref'
-.csparam tstop = '26.2 / fref'
+.csparam tstop = '22.2 / fref'
 
 * supplies and the bench reference current
 vdd vdd 0 {vdd}
@@ -34,24 +34,21 @@ rsrcn srcn refn 10k
 
 x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
 
-* 64 MHz clock, reset and start from the bench; the clock is a triangle, because it reaches only
-* phase_acc's bridge and every corner of a pulse is a breakpoint, and four corners a cycle made
-* the co-simulated run four times as long
-vclk clk_src 0 pulse(0 {vddd} 0 {tclk / 2} {tclk / 2} 0 {tclk})
+* 64 MHz clock, reset and start from the bench
+vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
 rclk clk_src clk_a 50
 vrst rst_src 0 pwl(0 0 100n 0 105n {vddd})
 rrst rst_src rst_a 1k
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart + 5n} {vddd} {tstart + 300n} {vddd} {tstart + 305n} 0)
 rstart start_src start_a 1k
 
-* window setting, 24 periods: six in each chopping state, two of them counted, so that the count
-* averages 16 exclusive-or intervals
+* window setting, 20 periods: five in each chopping state, one of them counted
 vw7 w7_a 0 0
 vw6 w6_a 0 0
 vw5 w5_a 0 0
 vw4 w4_a 0 {vddd}
-vw3 w3_a 0 {vddd}
-vw2 w2_a 0 0
+vw3 w3_a 0 0
+vw2 w2_a 0 {vddd}
 vw1 w1_a 0 0
 vw0 w0_a 0 0
 
@@ -119,7 +116,7 @@ let temp_c = v(kelvin)[0] - 273.15
 
 * supply current over the window, both supplies of the sensor
 let t_open = 2 * tref
-let t_close = 25 * tref
+let t_close = 21 * tref
 meas tran idd_avg avg i(vdd) from=$&t_open to=$&t_close
 meas tran iddd_avg avg i(vddd) from=$&t_open to=$&t_close
 let idd = -(idd_avg + iddd_avg) * 1e6

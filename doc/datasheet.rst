@@ -122,6 +122,60 @@ Both counts are in half clock periods (7.8 ns), two for each clock, so the lag f
 
 The window is split into four states of floor(window / 4) periods, in the order 00, 01, 11, 10 of chop, so that every toggle changes one control. The first 4 periods of each state are blanked: neither count runs in them. The first holds the toggle, and the other three let the couplers settle from the charge that a polarity exchange moves (see Chopper). A window of 180 periods (0.997 ms) therefore counts 4 x 41 = 164 periods. A window shorter than 20 periods runs as 20, one counted period a state, and a window that is not a multiple of four drops its last one to three periods. A toggle waits for the accepted rise of the lagging comparator, cmp_sig while the channels are not exchanged and cmp_ref while they are. Both waves are then on one side for 180 deg less the lag, 1.2 us to 1.6 us, against about 0.3 us of comparator, synchroniser and level-shifter delay, so a channel exchange moves no comparator output and a polarity exchange inverts both outputs together. The first state of a window toggles to 00 in its first period if the chopper was left elsewhere, and chop holds between windows. The edge balance is checked over each state's counted periods, so a toggle never asserts error, and the silence timer runs over the whole window, so a dead comparator does.
 
+Chopper
+-------
+
+The chopper (xschem/chopper.sch) sits between the couplers and the comparators. Two level shifters take chop_pol and chop_chan from vddd to vdd, and sixteen sg13_hv NMOS switches of 0.5/0.45 um follow in two stages. The polarity stage swaps each coupler's pair, and the channel stage sends each pair to one comparator or the other. Every coupler output and comparator input sees one switch turn off and one turn on at a toggle, so the switches' own charge is common mode. The switches carry only the comparators' gate current, and their gate at vdd sits two VBE and 0.31 V above the common mode at every supply, because that common mode is referred to vdd.
+
+The table gives the chopper bench (benches/chopper.sp, schematic, with real couplers and each comparator input stage as load) at each corner, from ``signoff sim`` runs of commit d1ab032 on 2026-12-26. The static currents at tt and slow_cold are mostly the simulator's 1 Tohm shunt on every node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - on-resistance of a switch pair at the corner's common mode (1.75 V, 1.21 V, 2.1 V)
+     - 17.6 kohm
+     - 10.0 kohm
+     - 21.7 kohm
+   * - largest on-resistance from 1.0 V to vdd - 1.3 V
+     - 32.7 kohm
+     - 28.6 kohm
+     - 34.2 kohm
+   * - break-before-make gap, worst toggle
+     - 1.4 ns
+     - 1.2 ns
+     - 1.4 ns
+   * - charge between two inputs 100 mV apart during a toggle
+     - 0.24 fC
+     - 0.27 fC
+     - 0.26 fC
+   * - level-shifter delay, rising and falling output
+     - 1.4 ns, 0.3 ns
+     - 1.6 ns, 0.5 ns
+     - 1.3 ns, 0.23 ns
+   * - static current from vdd and vddd
+     - 0.10 nA, 0.06 nA
+     - 0.09 nA, 0.01 nA
+     - 0.23 nA, 5.7 nA
+   * - charge per toggle from vdd
+     - 0.042 pC
+     - 0.044 pC
+     - 0.048 pC
+   * - largest step on a coupler output after a toggle
+     - 0.85 mV
+     - 1.03 mV
+     - 0.78 mV
+   * - periods until that step is below 0.1 mV
+     - 5.0
+     - 8.1
+     - 2.9
+
+A polarity toggle moves each comparator's input capacitance, about 65 fF with the switches, between two coupler outputs that differ by the wave's differential voltage, and leaves up to 1 mV on the couplers, which decays with the coupler's time constant. phase_acc blanks the toggle's period and three more. The trim bench at slow_cold and 27 C read the first period after those 4 blanked periods 0.030 deg below its reading after 8, and the error decays with the coupler's 2.6-period time constant, so over a state's 41 counted periods it averages to about 0.002 deg (design failures, blanking after a polarity toggle). A channel toggle moves less than 0.1 mV, because both waves are on one side.
+
 Operating conditions
 --------------------
 
@@ -199,24 +253,29 @@ The specification's limit is 20 uA at every corner, and its budget is about 10 u
      - 1.5
      - 3.56
      - 3.42
-     - 4.16
+     - 4.17
    * - comparator (sig)
      - 1.5
      - 3.56
      - 3.42
      - 4.18
+   * - chopper
+     - 
+     - 0.0001
+     - 0.0001
+     - 0.0014
    * - Total
      - 10.0
-     - 12.92
+     - 12.93
      - 12.64
-     - 14.15
+     - 14.17
    * - of the total, from vddd
      -
      - 2.18
      - 1.91
-     - 3.38
+     - 3.40
 
-The figures come from the supply bench (benches/supply.sp), extracted core, on commit 2fd5b16, run on 2026-12-25 at each corner by ``signoff sim signoff/padphasetemp.toml supply --corner CORNER --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The total agrees with the top bench's idd_ua in the CI run of the same commit (12.92 uA at tt, 12.64 uA at slow_cold and 14.14 uA at fast_hot) within 0.1 %.
+The figures come from the supply bench (benches/supply.sp), extracted core, on commit d1ab032, run on 2026-12-26 at each corner by ``signoff sim signoff/padphasetemp.toml supply --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point, with the chopper held in its landed state. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The chopper draws only leakage between toggles, and its four toggles a window take about 0.04 pC each from vdd, 0.2 nA at one window a millisecond. @TOPSUPPLY@
 
 The total is 2.9 uA over the budget at tt and stays within the limit. Each comparator draws 3.56 uA against 1.5 uA, because its 1:2 output copies and first inverter carry more current for noise and speed. The input stage draws 1.80 uA against 1.0 uA, because of its follower and the follower's PMOS mirror. The core draws 3.0 uA (If and I1) against 4.0 uA, because its cascode gates sit on vdd and need no bias branch.
 
@@ -282,8 +341,8 @@ The error model (model/error_model.py) gives the lag of the whole chain at every
      - transient of the input stage with the core and couplers as load, -40 C, 27 C and 85 C
      - the large-signal swing X and the core's zero-crossing lag
    * - comparators
-     - transient of both comparators behind their couplers, at the channel's common mode and swing, at the three temperatures and at 27 C at the other two supplies
-     - mean of the rising and falling delays of each channel
+     - transient of both comparators behind their couplers at the shared common mode, each channel's sine at its swing, then the two swings exchanged, at the three temperatures at the corner's supply
+     - the comparators' share of the lag over the chopping states
    * - comparator noise
      - .noise of each comparator at its trip point
      - input-referred noise and the first stage's response
@@ -295,7 +354,7 @@ The lag at temperature T and supply V is the sum of four terms::
 
     lag = phi_core + s(T) D(tan(phi_core / 2), X) + 360 f_ref (d_sig - d_ref) + h sum_k Im(c_k exp(j psi_k))
 
-phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the difference of the two channels' mean edge delays. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
+phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the comparators' share after chopping: the mean over the channel states of the delay at the signal channel's swing less the delay at the reference channel's, each delay the mean of a rising and a falling edge. A polarity exchange shows a comparator its pure sine half a period later, so the model's polarity states repeat its channel states, and the asymmetry of the real waves that the polarity exchange removes is not in the model. The supply moves this share by at most 0.025 ns (0.002 deg) at 27 C at any corner, so it is taken from the corner's supply at every supply. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
 
 The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
 

@@ -133,3 +133,8 @@ Startup bench with 10 ns steps
 ------------------------------
 
 To save processor time the startup bench was run with 10 ns steps in place of 5 ns. Case 13, the reference level step, stopped with a timestep too small at an input-pair npn at 0.49 us (tt). The bench keeps 5 ns steps.
+
+Triangle clock in the top bench
+-------------------------------
+
+The co-simulated top bench spends most of its time at the four corners of every 64 MHz clock cycle, each a breakpoint of the analog solver. A triangle clock, with two corners a cycle, ran four times as fast, but phase_acc then counted 3861 half clocks in a window of 8 counted periods instead of 5675, because the solver's steps between the triangle's corners were too long for the bridge to see every threshold crossing, and function_typ read 92.07 deg at tt. The top bench keeps its clock of 0.5 ns edges and counts the shortest window, 20 periods.

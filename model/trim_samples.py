@@ -41,10 +41,10 @@ def table(corner, runs):
                   f"     - {figures['trim_error_c']:.2f} C",
                   f"     - {max(states):.2f} C" if states else "     - ",
                   f"     - {'yes' if figures['trim_error_c'] <= LIMIT_C else 'no'}"]
-    samples = [runs[sample]["trim_error_c"] for sample in runs if sample]
-    worst = max(range(1, len(samples) + 1), key=lambda index: samples[index - 1])
-    misses = sum(error > LIMIT_C for error in samples)
-    lines += ["", f"Worst of {len(samples)} samples: {max(samples):.2f} C (sample {worst}); "
+    samples = {sample: runs[sample]["trim_error_c"] for sample in runs if sample}
+    worst = max(samples, key=samples.get)
+    misses = sum(error > LIMIT_C for error in samples.values())
+    lines += ["", f"Worst of {len(samples)} samples: {samples[worst]:.2f} C (sample {worst}); "
               f"{misses} sample{'s' if misses != 1 else ''} above 2 C.", ""]
     return lines
 

@@ -17,6 +17,13 @@ class SampleTable(unittest.TestCase):
                 self.assertIn("     - no", lines)
                 self.assertIn("     - -2.10 C" if case == "first_worse" else "     - +0.40 C", lines)
 
+    def test_sample_numbers_past_nine(self):
+        lines = table("tt", corner_runs(CASES / "tenth_worse"))
+        summary = [line for line in lines if line.startswith("Worst of")][0]
+        self.assertIn("Worst of 10 samples: 0.90 C (sample 10)", summary)
+        rows = [line for line in lines if line.startswith("   * - ")][1:]
+        self.assertEqual(rows, ["   * - nominal"] + [f"   * - {sample}" for sample in range(1, 11)])
+
     def test_signs_and_state_column(self):
         lines = table("tt", corner_runs(CASES / "first_worse"))
         row = lines.index("   * - 1")
