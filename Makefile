@@ -14,7 +14,7 @@ netlists: $(NETLISTS)
 
 # three cells are typed out by a short script beside their schematic, which is kept
 .SECONDARY: $(CELLS:%=xschem/%.sch)
-xschem/%.sch: xschem/%_sch.py
+xschem/%.sch: xschem/%_sch.py xschem/sheet.py
 	python3 $<
 
 # xschem wants its own folder under HOME, and parallel runs need the undo buffer in memory

@@ -218,7 +218,7 @@ f_ref is 64 MHz / 354.618 = 180.48 kHz. The extracted core's small-signal f0 at 
 
 The reading law assumes that iref, which sets If, and f_ref, which sets w, keep their values from the trim. A relative change e of either moves the reading by about e T, which is 0.36 C for 0.1 % at 85 C (from the reading law, model). When f_ref is divided from the 64 MHz clock, the clock's own drift enters the same way.
 
-The amplitude limit holds the drive lag near its value at the trim. The large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which grows with the amplitude. The psr bench reads a reading shift of 0.199 C for each 1 % of amplitude at 27 C at tt, 0.139 C at slow_cold and 0.210 C at fast_hot (extracted core). Over the whole temperature and supply range the error model's largest shift is 0.188 C, 0.123 C and 0.250 C for each 1 % (amplitude_cost_c_per_pct). Both come from the CI run of commit 2fd5b16. The error budget allows 0.2 C for the amplitude, so the drift must stay within 0.8 %.
+The amplitude limit holds the drive lag near its value at the trim. The large-signal drive adds a lag of about 21 X^2 deg at X = 0.3, which grows with the amplitude. The psr bench reads a reading shift of 0.191 C for each 1 % of amplitude at 27 C at tt, 0.137 C at slow_cold and 0.204 C at fast_hot (extracted core, run of commit d1ab032). Over the whole temperature and supply range the error model's largest shift is 0.185 C, 0.122 C and 0.246 C for each 1 % (amplitude_cost_c_per_pct, run of commit 7bbbb0a). The error budget allows 0.2 C for the amplitude, so the drift must stay within 0.8 %.
 
 Supply current
 --------------
@@ -275,7 +275,7 @@ The specification's limit is 20 uA at every corner, and its budget is about 10 u
      - 1.91
      - 3.40
 
-The figures come from the supply bench (benches/supply.sp), extracted core, on commit d1ab032, run on 2026-12-26 at each corner by ``signoff sim signoff/padphasetemp.toml supply --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point, with the chopper held in its landed state. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The chopper draws only leakage between toggles, and its four toggles a window take about 0.04 pC each from vdd, 0.2 nA at one window a millisecond. @TOPSUPPLY@
+The figures come from the supply bench (benches/supply.sp), extracted core, on commit d1ab032, run on 2026-12-26 at each corner by ``signoff sim signoff/padphasetemp.toml supply --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point, with the chopper held in its landed state. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The chopper draws only leakage between toggles, and its four toggles a window take about 0.04 pC each from vdd, 0.2 nA at one window a millisecond. The total agrees within 0.1 % with the top bench's idd_ua, averaged over a window in which the chopper toggles (12.93 uA at tt, 12.65 uA at slow_cold and 14.18 uA at fast_hot, run of commit 7bbbb0a).
 
 The total is 2.9 uA over the budget at tt and stays within the limit. Each comparator draws 3.56 uA against 1.5 uA, because its 1:2 output copies and first inverter carry more current for noise and speed. The input stage draws 1.80 uA against 1.0 uA, because of its follower and the follower's PMOS mirror. The core draws 3.0 uA (If and I1) against 4.0 uA, because its cascode gates sit on vdd and need no bias branch.
 
@@ -298,13 +298,13 @@ A lag phi then gives the ideal temperature Ti as the positive root of nf(Ti) Ti 
      - Value
      - Source
    * - a
-     - 0.016789
+     - 0.018806
      - law fit, trim bench at tt, extracted core
    * - b
-     - 1.1997e-4 /K
+     - 1.2295e-4 /K
      - law fit, trim bench at tt, extracted core
 
-``make law-fit`` runs the trim bench at tt, extracted core, at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-25, on the circuit with the comparators' 3.2 fF OTA capacitor, the lags run from 76.97 deg at -40 C through 91.76 deg at 27 C to 102.05 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit. The shunt from every node to ground (ngspice's rshunt), lowered from 10 Tohm to 1 Tohm after that fit (design failures, mismatch samples of the error model), lowers the typical lags by up to 0.004 deg: ``make law-fit`` on commit 2fd5b16 gives a = 0.0167923 and b = 1.17607e-4 /K, with lags of 76.97 deg, 91.75 deg and 102.05 deg at -40 C, 27 C and 85 C. Through the reading law the two pairs of constants differ by at most 0.011 C over lags of 76.5 deg to 102.5 deg (computed from the law with both pairs). The stored constants, with which every figure here was run, are kept.
+``make law-fit`` runs the trim bench at tt, extracted core, in its four chopping states at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-26, on the chopped circuit of commit 6bb8237 (whose trim bench placed its toggles 0.2 us after the signal wave's crossing; the later benches place them 0.4 us after it, clear of the comparator's own rise), the lags run from 76.84 deg at -40 C through 91.61 deg at 27 C to 101.89 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit.
 
 Trim
 ----
@@ -315,7 +315,7 @@ Each part is trimmed once, at 27 C and 3.3 V, with iref, the reference sine and 
 2. Run 16 measurements with a window of 180 periods, and discard any that ends with error asserted.
 3. Store the mean of the 16 lags, 180 x phase_count / period_count each, as phi_trim.
 
-phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.032 C rms at tt, 0.037 C rms at slow_cold and 0.031 C rms at fast_hot (model bench, CI run of commit 2fd5b16), and trim_error carries three times that. In operation each reading is one window of 180 periods, read through the reading law with phi_trim, a and b.
+phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.034 C rms at tt, 0.039 C rms at slow_cold and 0.033 C rms at fast_hot (model bench, run of commit 7bbbb0a), and trim_error carries three times that. In operation each reading is one window of 180 periods, read through the reading law with phi_trim, a and b.
 
 The part's temperature at the trim must be known. An error in it reappears in every reading, scaled by T / 300.15 K (from the reading law, model).
 
@@ -360,12 +360,12 @@ The error after trim is the reading less the temperature at each of the 21 point
 
 The reading noise of one window of 180 periods, 164 of them counted (resolution_c_rms), is estimated from .noise and is not a transient noise simulation. The noise at each comparator input is referred back through the comparator's first stage. The input stage's noise reaches both comparators, the signal comparator a lag later through the all-pass, and it cancels near f_ref. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least.
 
-The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.188 C, 0.123 C and 0.250 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the CI run of commit 2fd5b16.
+The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.185 C, 0.122 C and 0.246 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the model bench's run of commit 7bbbb0a, except the harmonic sweep's, which was run before chopping.
 
 Results
 -------
 
-Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff run`` in the clean-clone CI run of commit 2fd5b16 on 2026-12-25. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
+Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff sim`` runs on 2026-12-26 of the commits that the README's results table names for each row, and the core, layout-rule and comparator rows from the clean-clone CI run of commit 2fd5b16 on 2026-12-25, whose blocks chopping did not change. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -379,27 +379,33 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - Bench, source
    * - function_typ (deg)
      - 88 to 92
-     - 91.84
+     - 91.68
      -
      -
      - top, extracted core
    * - function (deg)
      - at most 10
-     - 1.84
-     - 6.05
-     - 3.77
+     - 1.68
+     - 5.98
+     - 3.85
      - top, extracted core
    * - supply_current (uA)
      - at most 20
-     - 12.92
-     - 12.64
-     - 14.14
+     - 12.93
+     - 12.65
+     - 14.18
      - top, extracted core
    * - supply_shift (C/V)
      - at most 0.5
-     - 0.076
-     - 0.101
      - 0.088
+     - 0.009
+     - 0.067
+     - psr, extracted core
+   * - vddd_shift (C/V, own)
+     - at most 0.5
+     - 0.288
+     - 0.461
+     - 0.169
      - psr, extracted core
    * - phase_slope (deg/K)
      - at least 0.15
@@ -409,9 +415,9 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - ac, extracted core
    * - gain_high, gain_low (dB)
      - within 1
-     - -0.042, -0.251
-     - -0.038, -0.341
-     - -0.053, -0.217
+     - -0.005, -0.193
+     - -0.005, -0.294
+     - -0.008, -0.140
      - ac, extracted core
    * - npn_vce, headroom (V)
      - at most 1.6, at least 0.25
@@ -419,29 +425,35 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - 1.08, 0.35
      - 0.83, 0.30
      - dc, extracted core
+   * - landed_state_function (deg, own)
+     - at most 10
+     - 1.64
+     - 5.88
+     - 3.87
+     - dc, extracted core
    * - startup_vce (V)
      - at most 1.6
-     - 1.21
-     - 1.25
-     - 1.25
+     - 1.29
+     - 1.26
+     - 1.36
      - startup, extracted core
    * - trim_error (C), nominal and worst of 20 samples
      - at most 2
-     - 0.16, 0.68
-     - 1.39, 1.73
-     - 1.32, 1.95
+     - 0.18, 0.63
+     - 1.35, 1.60
+     - 1.35, 1.93
      - model
    * - resolution (C rms)
      - at most 0.2
-     - 0.149
-     - 0.172
-     - 0.146
+     - 0.160
+     - 0.183
+     - 0.156
      - model, estimated from .noise
    * - model_agreement (deg)
      - at most 0.2
-     - 0.163
-     - 0.128
-     - 0.163
+     - 0.168
+     - 0.151
+     - 0.153
      - agree, model against extracted core
    * - logic_bench, logic_reset
      - 0, 0
@@ -451,7 +463,7 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - logic, Icarus
    * - flow_violations, flow_setup, flow_hold
      - 0, at least 0 ns, at least 0 ns
-     - 0, 4.214 ns, 0.108 ns
+     - 0, 3.905 ns, 0.118 ns
      -
      -
      - flow, OpenROAD at its slow and fast corners (routed; the flow's own make lvs fails as installed and is not run)
@@ -461,23 +473,23 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - 0.207
      - 0.202
      - core, extracted
-   * - trim_error_transistors (C)
+   * - trim_error_transistors (C), with harmonics at -50 dBc
      - at most 2
-     - 0.03
-     - 1.34
-     - 1.15
+     - 0.10
+     - 1.29
+     - 1.19
      - trim, extracted core
    * - trim_error_mismatch (C), 20 samples
      - at most 2
-     - 1.63
+     - 0.43
      -
      -
      - trim, extracted core
    * - harmonics_worst_phase (C)
      - at most 2
-     - 0.05
-     - 1.34
-     - 1.15
+     - 0.10
+     - 1.29
+     - 1.19
      - trim, extracted core
    * - if_output_resistance (Gohm)
      - at least 1.5
@@ -492,26 +504,26 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - 0.29
      - comparator, schematic
 
-The stretch goal of 1 C after trim is missed: 1.95 C for the model with mismatch at fast_hot, and 1.34 C for the chain's transistors at slow_cold. comparator_cm_delay reaches 0.63 ns to 0.68 ns at three crossings of the ranges (ss at 3.6 V, and ff against its worst-case passives), which the crossings record lists. Both are on the open list.
+The stretch goal of 1 C after trim is missed: 1.93 C for the model with mismatch at fast_hot, 1.29 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of ``make trim-samples`` (doc/trim_samples.rst). At tt the 20 transistor samples meet it, 0.43 C at worst. The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reached 0.63 ns to 0.68 ns at three crossings of the ranges before chopping (doc/crossings.rst, not run again), which the open list keeps.
 
-The trim bench's transient of the whole chain and the model agree on the error after trim: 1.34 C against 1.39 C at slow_cold and 1.15 C against 1.32 C at fast_hot, the model's figures including three standard deviations of the trim reading's noise and the whole temperature and supply range.
+The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.29 C against 1.35 C at slow_cold and 1.19 C against 1.35 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not follow the transistors sample by sample, because its block runs do not give each device the draw that the chain gives it; at fast_hot its worst sample reads 1.93 C.
 
 Curves
 ------
 
-Lag over temperature at each corner's process and supply, the error model's lag (line) beside the trim bench's transient of the whole chain (dots), from the CI run of commit 2fd5b16:
+Lag over temperature at each corner's process and supply, the error model's lag (line) beside the trim bench's transient of the whole chain (dots), from the CI run of commit 2fd5b16, before chopping. The curves were not drawn again:
 
 .. image:: lag_temperature.png
 
-Error after trim from the error model at each corner's supply, nominal (thick) and each of the 20 mismatch samples (thin), from the same run. The three standard deviations of the trim reading's noise that trim_error adds are not drawn:
+Error after trim from the error model at each corner's supply, nominal (thick) and each of the 20 mismatch samples (thin), from the same run before chopping. The three standard deviations of the trim reading's noise that trim_error adds are not drawn:
 
 .. image:: trim_error.png
 
-Reading noise of one window against its length at 85 C, tt, with counting on both clock edges and on the rising edge only (``make model-records``, model, estimated from .noise):
+Reading noise of one window against its length at 85 C, tt, with counting on both clock edges and on the rising edge only (``make model-records`` before chopping, model, estimated from .noise; a window's counted periods are now its length less 16 blanked ones):
 
 .. image:: model_noise_window.png
 
-The same record gives the error at tt in 5 C steps from -40 C to 85 C at 3.0 V, 3.3 V and 3.6 V, and the reading noise against the clock ratio (doc/model_records.rst). The reading noise at 64 MHz / f_ref = 354.618 is 0.151 C rms at 85 C, against 0.93 C rms at 354.0 and 0.48 C rms at 354.5.
+The same record gives the error at tt in 5 C steps from -40 C to 85 C at 3.0 V, 3.3 V and 3.6 V, and the reading noise against the clock ratio (doc/model_records.rst). In that record the reading noise at 64 MHz / f_ref = 354.618 is 0.151 C rms at 85 C with 192 counted periods, against 0.93 C rms at 354.0 and 0.48 C rms at 354.5.
 
 Layout
 ------

@@ -175,12 +175,12 @@ The plan was reviewed before design work by reading it against the requirements,
    * - T1
      - Comparator offsets against a 16 mV drive set the error across mismatch. Sample 11 of 20 at tt read -1.37 C and +1.63 C at -40 C and 85 C on the transistors (trim bench), and the comparators' delay difference moved 0.36 deg and 0.30 deg of it. The core's mismatch leaves an offset and even harmonics on f - g, so an offset comparator moves the mean of its two edges, with a sign that only a polarity exchange turns round.
      - serious
-     - The chopper cell exchanges each comparator's inputs and the two channels, and phase_acc steps it through four states with equal counted periods in every window. The trim bench reads the mean lag of the four states. @T1FIX@
+     - The chopper cell exchanges each comparator's inputs and the two channels, and phase_acc steps it through four states with equal counted periods in every window. The trim bench reads the mean lag of the four states. Its 20 samples at tt read within 0.43 C (sample 8) after trim, against 1.63 C before chopping, while one chopping state trimmed and read alone would reach 1.62 C (sample 14). Sample 11, whose core output offset is 1.19 times its swing and never crosses zero, reads 0.23 C through the couplers (trim samples of commit d1ab032). @T1CORNERS@
      - Row trim_error_mismatch (trim bench, 20 samples at tt), ``make trim-samples`` at every corner (doc/trim_samples.rst).
    * - T5
      - The reading followed vddd, the logic supply: 0.58 C/V at tt, 27 C, because each comparator's delay moves 88 ns/V and the two channels sat at different common modes (1.75 V and 1.45 V).
      - minor
-     - Both couplers bias their outputs to one common mode taken from a and b, so the chopper's channel exchange moves no comparator's common mode. What remains comes from the channels' different swings. @T5FIX@
+     - Both couplers bias their outputs to one common mode taken from a and b, so the chopper's channel exchange moves no comparator's common mode. What remains comes from what the two channels' waves do differently. The psr bench reads 0.29 C/V at tt, 0.46 C/V at slow_cold and 0.17 C/V at fast_hot (run of commit d1ab032).
      - Row vddd_shift (psr bench, vddd 1.08 V and 1.32 V at the corner's vdd, 0.5 C/V).
    * - T6
      - CI used about 210 processor-minutes, and the swapped-comparator fault reran the trim bench at every corner.

@@ -13,44 +13,46 @@ The reference channel senses a and b at the core's own input, so every lag ahead
 
 ## Results
 
-Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The figures come from `signoff run` in `.ci/run` on a clean clone of main on 2026-12-25 (commit 2fd5b16, 38.7 minutes). In the whole-circuit benches allpass_core and bias_mirrors are simulated from their extracted layout and the input stage, couplers and comparators from their schematics (source "extracted core"). The model rows come from the error model, whose parameters are block runs on the same netlists at the same corner and sample.
+Every row of the specification's limits and the project's own rows (own), with its figure at the typical corner (tt, 3.3 V, 27 C) and its worst figure over tt, slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). In the whole-circuit benches allpass_core and bias_mirrors are simulated from their extracted layout and the input stage, couplers, chopper and comparators from their schematics (source "extracted core"). The model rows come from the error model, whose parameters are block runs on the same netlists at the same corner and sample. The Run column names the ``signoff sim`` or ``signoff run`` run that gave the figure, by the commit it ran on (all on 2026-12-26 unless dated); no bench or cell that a figure depends on changed between that commit and the final one. Rows marked 2fd5b16 come from the clean-clone CI run of that commit on 2026-12-25, for blocks that chopping did not touch.
 
-| Row | Limit | Typical | Worst (corner) | Bench | Source | Status |
-|---|---|---|---|---|---|---|
-| function_typ | 88 to 92 deg | 91.84 deg | | top | extracted core | met |
-| function | at most 10 deg | 1.84 deg | 6.05 deg (slow_cold) | top | extracted core | met |
-| supply_current | at most 20 uA | 12.92 uA | 14.14 uA (fast_hot) | top | extracted core | met |
-| supply_shift | at most 0.5 C/V | 0.076 C/V | 0.101 C/V (slow_cold) | psr | extracted core | met |
-| phase_slope | at least 0.15 deg/K | 0.207 deg/K | 0.203 deg/K (fast_hot) | ac | extracted core | met |
-| gain_high | at most 1 dB | -0.042 dB | -0.038 dB (slow_cold) | ac | extracted core | met |
-| gain_low | at least -1 dB | -0.251 dB | -0.341 dB (slow_cold) | ac | extracted core | met |
-| npn_vce | at most 1.6 V | 0.95 V | 1.08 V (slow_cold) | dc | extracted core | met |
-| headroom | at least 0.25 V | 0.32 V | 0.30 V (fast_hot), 0.35 V at slow_cold | dc | extracted core | met |
-| startup_vce | at most 1.6 V | 1.21 V | 1.25 V (slow_cold) | startup | extracted core | met |
-| trim_error | at most 2 C, 20 samples at each corner | 0.16 C | 1.95 C (fast_hot, sample 8); nominal 1.39 C at slow_cold | model | model | met |
-| trim_error_stretch | at most 1 C | | 1.95 C (fast_hot, sample 8) | model | model | missed (stretch) |
-| resolution | at most 0.2 C rms | 0.149 C rms | 0.172 C rms (slow_cold) | model | model, from .noise | met |
-| model_agreement | at most 0.2 deg | 0.163 deg | 0.163 deg (tt) | agree | model against extracted core | met |
-| logic_bench | 0 failures | 0 | | logic | Icarus | met |
-| logic_reset | 0 unknown outputs | 0 | | logic | Icarus | met |
-| flow_violations | 0 | 0 | | flow | OpenROAD | met |
-| flow_setup | at least 0 ns | 4.214 ns | | flow | OpenROAD, slow and fast corners | met |
-| flow_hold | at least 0 ns | 0.108 ns | | flow | OpenROAD, slow and fast corners | met |
-| core_phase_slope (apcore) | at least 0.15 deg/K | 0.206 deg/K | 0.202 deg/K (fast_hot) | core | extracted | met |
-| lu_b_tie_distance_core, _mirrors (apcore, own) | at most 20 um | 6.80 um, 11.35 um | | rules_core, rules_mirrors | layout | met |
-| wide_metal_spacing_core, _mirrors (apcore, own) | 0 | 0, 0 | | rules_core, rules_mirrors | layout | met |
-| trim_error_transistors (own) | at most 2 C | 0.03 C | 1.34 C (slow_cold), 1.15 C at fast_hot | trim | extracted core | met |
-| trim_error_transistors_stretch (own) | at most 1 C | 0.03 C | 1.34 C (slow_cold) | trim | extracted core | missed (stretch) |
-| trim_error_mismatch (own) | at most 2 C, 20 samples at tt | | 1.63 C (sample 11) | trim | extracted core | met |
-| trim_error_mismatch_stretch (own) | at most 1 C | | 1.63 C (sample 11) | trim | extracted core | missed (stretch) |
-| harmonics_worst_phase (own) | at most 2 C | 0.05 C | 1.34 C (slow_cold), 1.15 C at fast_hot | trim | extracted core | met |
-| reference_step_vce (own) | at most 1.6 V | 1.11 V | 1.25 V (slow_cold) | startup | extracted core | met |
-| if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | met |
-| comparator_cm_delay (own) | at most 0.5 ns | 0.38 ns | 0.38 ns (tt); 0.63 ns to 0.68 ns at three crossings | comparator | schematic | met at the corners, open at the crossings |
+| Row | Limit | Typical | Worst (corner) | Bench | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| function_typ | 88 to 92 deg | 91.68 deg | | top | extracted core | 7bbbb0a | met |
+| function | at most 10 deg | 1.68 deg | 5.98 deg (slow_cold) | top | extracted core | 7bbbb0a | met |
+| supply_current | at most 20 uA | 12.93 uA | 14.18 uA (fast_hot) | top | extracted core | 7bbbb0a | met |
+| supply_shift | at most 0.5 C/V | 0.088 C/V | 0.088 C/V (tt) | psr | extracted core | d1ab032 | met |
+| vddd_shift (own) | at most 0.5 C/V | 0.288 C/V | 0.461 C/V (slow_cold) | psr | extracted core | d1ab032 | met |
+| phase_slope | at least 0.15 deg/K | 0.207 deg/K | 0.203 deg/K (fast_hot) | ac | extracted core | 6bb8237 | met |
+| gain_high | at most 1 dB | -0.005 dB | -0.005 dB (tt) | ac | extracted core | 6bb8237 | met |
+| gain_low | at least -1 dB | -0.193 dB | -0.294 dB (slow_cold) | ac | extracted core | 6bb8237 | met |
+| npn_vce | at most 1.6 V | 0.95 V | 1.08 V (slow_cold) | dc | extracted core | 6bb8237 | met |
+| headroom | at least 0.25 V | 0.32 V | 0.30 V (fast_hot), 0.35 V at slow_cold | dc | extracted core | 6bb8237 | met |
+| landed_state_function (own) | at most 10 deg | 1.64 deg | 5.88 deg (slow_cold) | dc | extracted core | 6bb8237 | met |
+| startup_vce | at most 1.6 V | 1.29 V | 1.36 V (fast_hot) | startup | extracted core | 6bb8237 | met |
+| trim_error | at most 2 C, 20 samples at each corner | 0.18 C | 1.93 C (fast_hot, sample 8); nominal 1.35 C at slow_cold and fast_hot | model | model | 7bbbb0a | met |
+| trim_error_stretch | at most 1 C | | 1.93 C (fast_hot, sample 8) | model | model | 7bbbb0a | missed (stretch) |
+| resolution | at most 0.2 C rms | 0.160 C rms | 0.183 C rms (slow_cold) | model | model, from .noise | 7bbbb0a | met |
+| model_agreement | at most 0.2 deg | 0.168 deg | 0.168 deg (tt) | agree | model against extracted core | d1ab032 | met |
+| logic_bench | 0 failures | 0 | | logic | Icarus | 6bb8237 | met |
+| logic_reset | 0 unknown outputs | 0 | | logic | Icarus | 6bb8237 | met |
+| flow_violations | 0 | 0 | | flow | OpenROAD | 6bb8237 | met |
+| flow_setup | at least 0 ns | 3.905 ns | | flow | OpenROAD, slow and fast corners | 6bb8237 | met |
+| flow_hold | at least 0 ns | 0.118 ns | | flow | OpenROAD, slow and fast corners | 6bb8237 | met |
+| core_phase_slope (apcore) | at least 0.15 deg/K | 0.206 deg/K | 0.202 deg/K (fast_hot) | core | extracted | 2fd5b16 | met |
+| lu_b_tie_distance_core, _mirrors (apcore, own) | at most 20 um | 6.80 um, 11.35 um | | rules_core, rules_mirrors | layout | 2fd5b16 | met |
+| wide_metal_spacing_core, _mirrors (apcore, own) | 0 | 0, 0 | | rules_core, rules_mirrors | layout | 2fd5b16 | met |
+| trim_error_transistors (own) | at most 2 C | 0.10 C | 1.29 C (slow_cold), 1.19 C at fast_hot | trim | extracted core, harmonics at -50 dBc | d1ab032 | met |
+| trim_error_transistors_stretch (own) | at most 1 C | 0.10 C | 1.29 C (slow_cold) | trim | extracted core | d1ab032 | missed (stretch) |
+| trim_error_mismatch (own) | at most 2 C, 20 samples at tt | 0.04 C nominal | 0.43 C (sample 8) | trim | extracted core | d1ab032 | met |
+| trim_error_mismatch_stretch (own) | at most 1 C | | 0.43 C (sample 8) | trim | extracted core | d1ab032 | met |
+| harmonics_worst_phase (own) | at most 2 C | 0.10 C | 1.29 C (slow_cold) | trim | extracted core | d1ab032 | met |
+| reference_step_vce (own) | at most 1.6 V | 1.13 V | 1.26 V (slow_cold) | startup | extracted core | 6bb8237 | met |
+| if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | 6bb8237 | met |
+| comparator_cm_delay (own) | at most 0.5 ns | 0.38 ns | 0.38 ns (tt); 0.63 ns to 0.68 ns at three crossings | comparator | schematic | 2fd5b16 | met at the corners, open at the crossings |
 
-Four planted faults are caught: swapped_signal_comparator (trim_error_transistors), falling_sample_first_stage (logic_bench), signal_coupler_bypassed (model_agreement) and layout_quad_unit (apcore's LVS). Both configurations end in SIGNOFF PASS.
+Five planted faults are caught in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (model_agreement) and layout_quad_unit (apcore's LVS). The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make trim-samples`` gives the trim bench's 20 samples at every corner (doc/trim_samples.rst).
 
-The model bench prints the error after trim at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C at 3.0 V, 3.3 V and 3.6 V, and the agree bench compares the model's lag with a transient of the whole analog chain at -40 C, 27 C and 85 C at the corner's supply and at 27 C, 3.3 V. Open items, each with its reason and best figure, are in signoff/pending, which CI prints.
+The model bench prints the error after trim at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C at 3.0 V, 3.3 V and 3.6 V, and the agree bench compares the model's lag with a transient of the whole analog chain in its four chopping states at -40 C, 27 C and 85 C at the corner's supply. Open items, each with its reason and best figure, are in signoff/pending, which CI prints.
 
 ## Building and testing
 
