@@ -559,5 +559,7 @@ The circuit is Figure 1 of B. Srisuchinwong, "A Signal-Differencing Wide-Frequen
      - The sine becomes a current swing X = 0.30 (input_stage bench at tt, schematic, 2026-12-25), so that the log-domain core sees tanh(u) = X and not the sine's volts. The low-pass rejects the source's harmonics, and the clamps hold every npn below 1.6 V in a fast ramp or a step of the reference's DC level (startup bench, extracted core, CI run of 2026-12-25).
    * - PMOS-input comparators behind identical couplers, and the phase_acc logic
      - They turn the lag into a number on the chip, and the couplers remove the DC offsets that would otherwise meet the drive's even harmonics.
+   * - A chopper between the couplers and the comparators, stepped by phase_acc through four states in every window
+     - The core's mismatch leaves an offset and even harmonics on its output, and an offset comparator on such a wave moves the mean of its two edges. Over the four states each comparator's offset and delay enter with both signs, and the error after trim of 20 mismatch samples at tt fell from 1.63 C to 0.43 C (trim bench).
    * - A reading law with the kit's nf(T) and a fitted correction in place of the plain arctangent law
      - The plain law leaves out nf(T) and reads 2.3 C low at -40 C and 3.1 C high at 85 C after a one-point trim, before the base currents and the drive lag are counted (model).

@@ -175,7 +175,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - T1
      - Comparator offsets against a 16 mV drive set the error across mismatch. Sample 11 of 20 at tt read -1.37 C and +1.63 C at -40 C and 85 C on the transistors (trim bench), and the comparators' delay difference moved 0.36 deg and 0.30 deg of it. The core's mismatch leaves an offset and even harmonics on f - g, so an offset comparator moves the mean of its two edges, with a sign that only a polarity exchange turns round.
      - serious
-     - The chopper cell exchanges each comparator's inputs and the two channels, and phase_acc steps it through four states with equal counted periods in every window. The trim bench reads the mean lag of the four states. Its 20 samples at tt read within 0.43 C (sample 8) after trim, against 1.63 C before chopping, while one chopping state trimmed and read alone would reach 1.62 C (sample 14). Sample 11, whose core output offset is 1.19 times its swing and never crosses zero, reads 0.23 C through the couplers (trim samples of commit d1ab032). @T1CORNERS@
+     - The chopper cell exchanges each comparator's inputs and the two channels, and phase_acc steps it through four states with equal counted periods in every window. The trim bench reads the mean lag of the four states. Its 20 samples at tt read within 0.43 C (sample 8) after trim, against 1.63 C before chopping, while one chopping state trimmed and read alone would reach 1.62 C (sample 14). Sample 11, whose core output offset is 1.19 times its swing and never crosses zero, reads 0.23 C through the couplers (trim samples of commit d1ab032). With 20 samples at each corner (``make trim-samples``, outside CI) the worst errors after trim are 1.94 C at slow_cold (sample 2) and 1.72 C at fast_hot (sample 14), against 2.06 C and 1.82 C before chopping; they sit near each corner's own error, which chopping does not reach, and sample 11 at fast_hot found no operating point.
      - Row trim_error_mismatch (trim bench, 20 samples at tt), ``make trim-samples`` at every corner (doc/trim_samples.rst).
    * - T5
      - The reading followed vddd, the logic supply: 0.58 C/V at tt, 27 C, because each comparator's delay moves 88 ns/V and the two channels sat at different common modes (1.75 V and 1.45 V).
@@ -185,7 +185,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - T6
      - CI used about 210 processor-minutes, and the swapped-comparator fault reran the trim bench at every corner.
      - minor
-     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. Four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt), the harmonic row shares the trim bench's run with trim_error_transistors, the model's comparator run trades the channels' swings within one 9-period transient, and the top bench counts the shortest window, 20 periods. @T6FIX@
+     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. Four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt), the harmonic row shares the trim bench's run with trim_error_transistors, the model's comparator run trades the channels' swings within one 9-period transient, and the top bench counts the shortest window, 20 periods. The CI run's processor time is given in the README.
      - The processor time of .ci/run, recorded in the README.
    * - P1
      - A toggle after an accepted rise of cmp_ref adds edges: the reference wave is just past its crossing and the signal wave still negative, so a channel exchange there makes one comparator fall and rise again and the other miss a rise, and the error flag rises on a good part.

@@ -20,7 +20,7 @@ class SampleTable(unittest.TestCase):
     def test_sample_numbers_past_nine(self):
         lines = table("tt", corner_runs(CASES / "tenth_worse"))
         summary = [line for line in lines if line.startswith("Worst of")][0]
-        self.assertIn("Worst of 10 samples: 0.90 C (sample 10)", summary)
+        self.assertIn("Worst of 10 samples that ran: 0.90 C (sample 10)", summary)
         rows = [line for line in lines if line.startswith("   * - ")][1:]
         self.assertEqual(rows, ["   * - nominal"] + [f"   * - {sample}" for sample in range(1, 11)])
 
@@ -29,6 +29,13 @@ class SampleTable(unittest.TestCase):
         row = lines.index("   * - 1")
         self.assertEqual(lines[row + 1:row + 6], ["     - -2.10 C", "     - +0.40 C", "     - 2.10 C",
                                                  "     - 2.50 C", "     - no"])
+
+    def test_a_stopped_run_is_listed_without_figures(self):
+        lines = table("tt", corner_runs(CASES / "failed_run"))
+        summary = [line for line in lines if line.startswith("Worst of")][0]
+        self.assertIn("Worst of 1 sample that ran: 0.30 C (sample 2)", summary)
+        self.assertIn("No figure for sample 1.", summary)
+        self.assertIn("     - run stopped: Error: Transient op failed, timestep too small", lines)
 
     def test_missing_or_garbled_run_fails(self):
         for case in ("no_post", "garbled", "no_such_corner"):

@@ -61,13 +61,13 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | netlists the leaf cells, compiles phase_acc for d_cosim, draws the core and extracts it | 1 minute |
-| `make sim` | runs the whole circuit with phase_acc at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 4 minutes, silent until the end |
+| `make sim` | runs the whole circuit with phase_acc driving the chopper at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 8 minutes, silent until the end |
 | `make logic-tb` | runs the self-checking phase_acc testbench in Icarus | 1 minute |
 | `make flow` | runs phase_acc through the kit's OpenROAD flow in build/flow up to the routed design; the flow's own `make lvs` fails as installed and is not run | 3 minutes |
 | `make law-fit` | fits the reading law's correction on the typical design | 6 minutes |
 | `make harmonics` | runs each source harmonic alone at four phases and writes doc/harmonics.rst and benches/harmonics_worst.inc | 7 minutes, timed before every deck ran on one ngspice thread |
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
-| `make trim-samples` | runs the trim bench with 20 mismatch samples at tt, slow_cold and fast_hot and writes doc/trim_samples.rst | @TRIMSAMPLES@ |
+| `make trim-samples` | runs the trim bench with 20 mismatch samples at tt, slow_cold and fast_hot and writes doc/trim_samples.rst | 40 minutes, 173 processor-minutes |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
 | `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 39 minutes, most of it in signoff run |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
@@ -75,7 +75,7 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 
 `signoff sim signoff/padphasetemp.toml BENCH --corner tt` runs one bench at one corner while designing.
 
-`make sim` at 27 C printed reading_c = 27.43 (phase_deg = 91.84, trim_lag_deg = 91.756; extracted core, run of 2026-12-25 on the circuit of commit 2fd5b16). Its window of 8 periods opens in the second period, while the circuit is still settling: in a rerun of the same deck that also wrote its waveforms (same counts) the lag of the signal comparator's rising edge behind the reference's falls from 91.85 deg in the first counted periods to 91.80 deg, and the core's own lag at its zero crossings is 91.72 deg. The trim reading is the trim bench's lag at 27 C, the mean of rising and falling edges in periods 4 to 7 after a run of its own. The bench shows the whole chain and the logic working together, and its reading is not the sensor's accuracy, which is the trim bench's and the model's (results above).
+`make sim` runs the top bench, whose reading at 27 C was reading_c = 27.38 (phase_deg = 91.68, trim_lag_deg = 91.606; extracted core, top bench run of commit 7bbbb0a at tt). Its window of 20 periods counts one period in each chopping state, 8 exclusive-or intervals, so its reading carries a quantisation error of about 0.1 deg, and the trim reading is the law fit's lag at 27 C from the trim bench. The bench shows the whole chain, the chopper and the logic working together, and its reading is not the sensor's accuracy, which is the trim bench's and the model's (results above).
 
 ## Files
 
