@@ -35,19 +35,21 @@ meas tran vce_low min v(vce_min) from=$&settled to=$&t_end
 echo "npn_vce_max_v = $&vce_high"
 echo "npn_vce_min_v = $&vce_low"
 
-* lag of cmp_sig behind cmp_ref in the landed state, periods 4 to 7, against 2 atan(T / 300.15 K)
+* lag in the landed state, each edge of cmp_ref in periods 3 to 6 against the nearest cmp_sig edge
+* of its kind, as the exclusive-or counts it, against 2 atan(T / 300.15 K)
 let lag_sum = 0
-foreach k 4 5 6 7
+foreach k 3 4 5 6
   foreach edge rise fall
     let t_ref = -1
     let t_sig = -1
     meas tran t_ref when v(cmp_ref)=$&half_vddd $edge=$k
-    meas tran t_sig when v(cmp_sig)=$&half_vddd $edge=1 td=$&t_ref
+    let t_near = t_ref - tref / 2
+    meas tran t_sig when v(cmp_sig)=$&half_vddd $edge=1 td=$&t_near
     if t_ref < 0 or t_sig < 0
       echo "dc: edge $edge $k missing"
       quit 1
     end
-    let lag_sum = lag_sum + (t_sig - t_ref) * fref * 360
+    let lag_sum = lag_sum + abs(t_sig - t_ref) * fref * 360
   end
 end
 let lag = lag_sum / 8

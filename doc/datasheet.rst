@@ -10,11 +10,11 @@ Block diagram
 
 ::
 
-    refp --> input_stage --a,b--+------------------> allpass_core --f,g--> coupler --+
+    refp --> input_stage --a,b--+------------------> allpass_core --f,g--> coupler ----+
     (sine)                      +--> coupler ------------------------------------------+--> chopper --> comparator R --> cmp_ref --+
                                                                                        |           --> comparator S --> cmp_sig --+
-    iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases         |                                          |
-    clk --> phase_acc --> chop_pol, chop_chan ------------------------------------------+    phase_count, period_count, done, error <--+
+    iref --> bias_mirrors --> If, I1, Iin, replica, follower, comparator biases        |                                           |
+    clk --> phase_acc --> chop_pol, chop_chan -----------------------------------------+ phase_count, period_count, done, error <--+
 
 The reference channel senses a and b at the core's own input, so every lag ahead of the core is common to both channels and cancels. The core's DC gain from (a, b) to (f, g) is +1, and in the chopper's landed state f reaches the plus input of comparator S. Each channel passes through an identical coupler, which removes the DC difference between its two outputs, and both couplers bias their outputs to one common-mode level taken from a and b, so both comparators always sit at the same input common mode.
 
@@ -120,7 +120,7 @@ phase_acc (rtl/phase_acc.sv) counts on both edges of clk, so its quantisation st
 
 Both counts are in half clock periods (7.8 ns), two for each clock, so the lag formula is the same as with one edge. The falling-edge samples are single flops, retimed to the rising edge before any logic sees them, and every adder and count register is on the rising edge. The window opens on a rising edge of cmp_ref, resolved to half a clock, and lasts ``window`` reference periods, counted as rises of cmp_ref. Each channel ignores a second edge within 16 clocks of an accepted one. The lag is 180 x phase_count / period_count in degrees. Both comparator edges are counted, so comparator offsets cancel to first order on a symmetric wave. A reading with error asserted must be discarded.
 
-The window is split into four states of floor(window / 4) periods, in the order 00, 01, 11, 10 of chop, so that every toggle changes one control. The first 4 periods of each state are blanked: neither count runs in them. The first holds the toggle, and the other three let the couplers settle from the charge that a polarity exchange moves (see Chopper). A window of 180 periods (0.997 ms) therefore counts 4 x 41 = 164 periods. A window shorter than 20 periods runs as 20, one counted period a state, and a window that is not a multiple of four drops its last one to three periods. A toggle waits for the accepted rise of the lagging comparator, cmp_sig while the channels are not exchanged and cmp_ref while they are. Both waves are then on one side for 180 deg less the lag, 1.2 us to 1.6 us, against about 0.3 us of comparator, synchroniser and level-shifter delay, so a channel exchange moves no comparator output and a polarity exchange inverts both outputs together. The first state of a window toggles to 00 in its first period if the chopper was left elsewhere, and chop holds between windows. The edge balance is checked over each state's counted periods, so a toggle never asserts error, and the silence timer runs over the whole window, so a dead comparator does.
+The window is split into four states of floor(window / 4) periods, in the order 00, 01, 11, 10 of chop, so that every toggle changes one control. The first 4 periods of each state are blanked, and neither count runs in them. The first holds the toggle, and the other three let the couplers settle from the charge that a polarity exchange moves (see Chopper). A window of 180 periods (0.997 ms) therefore counts 4 x 41 = 164 periods. A window shorter than 20 periods runs as 20, one counted period a state, and a window that is not a multiple of four drops its last one to three periods. A toggle waits for the accepted rise of the lagging comparator, cmp_sig while the channels are not exchanged and cmp_ref while they are. Both waves are then on one side for 180 deg less the lag, 1.2 us to 1.6 us, against about 0.3 us of comparator, synchroniser and level-shifter delay, so a channel exchange moves no comparator output and a polarity exchange inverts both outputs together. The first state of a window toggles to 00 in its first period if the chopper was left elsewhere, and chop holds between windows. The edge balance is checked over each state's counted periods, so a toggle never asserts error, and the silence timer runs over the whole window, so a dead comparator does.
 
 Chopper
 -------
@@ -427,9 +427,9 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - dc, extracted core
    * - landed_state_function (deg, own)
      - at most 10
-     - 1.64
+     - 1.65
      - 5.88
-     - 3.87
+     - 3.86
      - dc, extracted core
    * - startup_vce (V)
      - at most 1.6

@@ -138,3 +138,8 @@ Triangle clock in the top bench
 -------------------------------
 
 The co-simulated top bench spends most of its time at the four corners of every 64 MHz clock cycle, each a breakpoint of the analog solver. A triangle clock, with two corners a cycle, ran four times as fast, but phase_acc then counted 3861 half clocks in a window of 8 counted periods instead of 5675, because the solver's steps between the triangle's corners were too long for the bridge to see every threshold crossing, and function_typ read 92.07 deg at tt. The top bench keeps its clock of 0.5 ns edges and counts the shortest window, 20 periods.
+
+Swapped-comparator fault on the dc bench
+----------------------------------------
+
+The dc bench first timed the landed state's lag from each edge of cmp_ref to the next cmp_sig edge of its kind. With the signal comparator's inputs swapped, that edge comes 180 deg plus the lag later, and in the first clean-clone CI run with chopping the last one fell beyond the 8-period run at slow_cold, so the run gave no value and the fault counted as not caught. The bench now pairs each edge with the nearest cmp_sig edge of its kind, as the exclusive-or counts it, over periods 3 to 6, and the swapped comparator then reads 22.5 deg from the law at slow_cold against 5.9 deg for the good circuit.

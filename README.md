@@ -27,7 +27,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | gain_low | at least -1 dB | -0.193 dB | -0.294 dB (slow_cold) | ac | extracted core | 6bb8237 | met |
 | npn_vce | at most 1.6 V | 0.95 V | 1.08 V (slow_cold) | dc | extracted core | 6bb8237 | met |
 | headroom | at least 0.25 V | 0.32 V | 0.30 V (fast_hot), 0.35 V at slow_cold | dc | extracted core | 6bb8237 | met |
-| landed_state_function (own) | at most 10 deg | 1.64 deg | 5.88 deg (slow_cold) | dc | extracted core | 6bb8237 | met |
+| landed_state_function (own) | at most 10 deg | 1.65 deg | 5.88 deg (slow_cold) | dc | extracted core | final | met |
 | startup_vce | at most 1.6 V | 1.29 V | 1.36 V (fast_hot) | startup | extracted core | 6bb8237 | met |
 | trim_error | at most 2 C, 20 samples at each corner | 0.18 C | 1.93 C (fast_hot, sample 8); nominal 1.35 C at slow_cold and fast_hot | model | model | 7bbbb0a | met |
 | trim_error_stretch | at most 1 C | | 1.93 C (fast_hot, sample 8) | model | model | 7bbbb0a | missed (stretch) |
