@@ -185,7 +185,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - T6
      - CI used about 210 processor-minutes, and the swapped-comparator fault reran the trim bench at every corner.
      - minor
-     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. The four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt) and place each toggle one state's span after the last, the harmonic row shares the trim bench's run with trim_error_transistors, the agree transient leaves out the separate trim point, the model's comparator run trades the channels' swings within one 9-period transient at the three temperatures of the corner's supply only, and the top bench counts the shortest window, 20 periods. The CI run's processor time is given in the README.
+     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. The four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt) and place each toggle one state's span after the last, the harmonic row shares the trim bench's run with trim_error_transistors, the agree transient leaves out the separate trim point, the model's comparator run trades the channels' swings within one 9-period transient at the three temperatures of the corner's supply only, and the top bench counts the shortest window, 20 periods. The clean-clone .ci/run of commit 26a7d9b used 185 processor-minutes (user plus system) in 28 minutes on 8 cores.
      - The processor time of .ci/run, recorded in the README.
    * - P1
      - A toggle after an accepted rise of cmp_ref adds edges: the reference wave is just past its crossing and the signal wave still negative, so a channel exchange there makes one comparator fall and rise again and the other miss a rise, and the error flag rises on a good part.

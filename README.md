@@ -27,7 +27,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | gain_low | at least -1 dB | -0.193 dB | -0.294 dB (slow_cold) | ac | extracted core | 6bb8237 | met |
 | npn_vce | at most 1.6 V | 0.95 V | 1.08 V (slow_cold) | dc | extracted core | 6bb8237 | met |
 | headroom | at least 0.25 V | 0.32 V | 0.30 V (fast_hot), 0.35 V at slow_cold | dc | extracted core | 6bb8237 | met |
-| landed_state_function (own) | at most 10 deg | 1.65 deg | 5.88 deg (slow_cold) | dc | extracted core | final | met |
+| landed_state_function (own) | at most 10 deg | 1.65 deg | 5.88 deg (slow_cold) | dc | extracted core | 26a7d9b | met |
 | startup_vce | at most 1.6 V | 1.29 V | 1.36 V (fast_hot) | startup | extracted core | 6bb8237 | met |
 | trim_error | at most 2 C, 20 samples at each corner | 0.18 C | 1.93 C (fast_hot, sample 8); nominal 1.35 C at slow_cold and fast_hot | model | model | 7bbbb0a | met |
 | trim_error_stretch | at most 1 C | | 1.93 C (fast_hot, sample 8) | model | model | 7bbbb0a | missed (stretch) |
@@ -69,7 +69,7 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
 | `make trim-samples` | runs the trim bench with 20 mismatch samples at tt, slow_cold and fast_hot and writes doc/trim_samples.rst | 40 minutes, 173 processor-minutes |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
-| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 39 minutes, most of it in signoff run |
+| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 28 minutes and 185 processor-minutes (user plus system) for the whole of `.ci/run` on a clean clone of commit 26a7d9b, most of it in signoff run |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
 | `.ci/run` | installs what it needs, then `make test` | |
 
