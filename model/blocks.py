@@ -203,7 +203,8 @@ class BlockRuns:
     def comparator_noise(self, points, vdd, temps=END_TEMPS):
         levels = []
         for t_c in temps:
-            levels += [points[(t_c, vdd)]["cm_ab"], points[(t_c, vdd)]["cm_fg"]]
+            # both comparators sit at the couplers' shared common mode, the one of a and b
+            levels += [points[(t_c, vdd)]["cm_ab"]] * 2
         self.run("comparator_noise", "comparator_noise.sp", {
             "VDD": f"{vdd:g}", "TEMPS": " ".join(f"{t:g}" for t in temps),
             "LEVELS": " ".join(f"{level:.5f}" for level in levels),

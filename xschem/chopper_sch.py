@@ -41,7 +41,7 @@ for row, (plus, minus, first, second) in enumerate(pairs):
     for column, (target, source) in enumerate(straight + crossed):
         gate = 'pol_hv_n' if column < 2 else 'pol_hv'
         name = 'MA%s%d' % (plus[0].upper(), column + 1)
-        note = ('near minimum for little channel charge; 0.6 v above the pair at 3.0 v, ss, -40 c'
+        note = ('near minimum for little channel charge; with the gate at vdd two of them pass the common mode with 10 to 22 k'
                 if row == 0 and column == 0 else 'matches mar1')
         mos(name, 'hvn', 1400 + 250 * column, y, target, gate, source, 'vss', 0.5, 0.45, note)
 routes = [('r_p', 'ref_a', 'sig_a'), ('r_n', 'ref_b', 'sig_b'), ('s_p', 'sig_a', 'ref_a'), ('s_n', 'sig_b', 'ref_b')]
