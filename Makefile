@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := allpass_core bias_mirrors input_stage comparator coupler chopper
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl sim test clean law-fit crossings harmonics model-records datasheet-plots trim-samples
+.PHONY: all netlists rtl sim test clean law-fit crossings harmonics model-records datasheet-plots mismatch-corners
 
 all: netlists rtl layout extracted
 
@@ -61,13 +61,15 @@ datasheet-plots:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 	python3 -m model.plots build/signoff/padphasetemp/spec doc
 
-# what CI runs
+# what CI runs; at most four simulations at once, because a full machine stretches every
+# simulation's processor time by up to twice on this kind of host
+JOBS := $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 test: all
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	python3 -m unittest discover -s tests -t .
-	signoff run signoff/apcore.toml
-	signoff run signoff/padphasetemp.toml
+	signoff run signoff/apcore.toml -j $(JOBS)
+	signoff run signoff/padphasetemp.toml -j $(JOBS)
 
 # reading law's systematic terms, fitted on the typical schematic (about 3 minutes)
 # the sweep leaves the supply rows unmeasured, so signoff sim exits 1; fit_law refuses a log
@@ -93,13 +95,14 @@ harmonics: all
 	  --at sweep_k=2,3,4,5,6,7,8,9 --at sweep_phase=0,90,180,270
 	python3 -m model.harmonics doc/harmonics.rst benches/harmonics_worst.inc build/signoff/padphasetemp.sim.trim/spec/trim/tt_*sweep_k*
 
-# the trim bench with 20 mismatch samples at every corner, supply points and harmonics off, outside
-# CI (about 25 minutes on 8 cores); a row missed at slow_cold or fast_hot makes signoff sim exit 1,
-# so its status is not used, and model.trim_samples refuses a corner without its runs
-TRIM_CORNERS := tt slow_cold fast_hot
-trim-samples: all
-	for corner in $(TRIM_CORNERS); do \
-	  signoff sim signoff/padphasetemp.toml trim --corner $$corner --samples 20 --at supply_points=0 \
-	    --at harmonic_level=-200 --out build/trim_samples/$$corner > build/trim_samples.$$corner.log 2>&1; done; true
-	python3 -m model.trim_samples doc/trim_samples.rst \
-	  $(foreach corner,$(TRIM_CORNERS),$(corner)=build/trim_samples/$(corner)/spec/trim)
+# the model bench with 20 mismatch samples at slow_cold and fast_hot, with the transistor chain beside
+# each sample as CI runs it at tt, outside CI; a sample that misses a row makes signoff sim exit 1, so
+# its status is not used, and model.mismatch_table refuses a corner without its runs. The tt table
+# comes from the run folders that `make test` leaves.
+MISMATCH_CORNERS := slow_cold fast_hot
+mismatch-corners: all
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/padphasetemp.toml model --corner $$corner --samples 20 --at transistor_chain=1 \
+	    --out build/mismatch/$$corner > build/mismatch.$$corner.log 2>&1; done; true
+	python3 -m model.mismatch_table doc/mismatch_samples.rst tt=build/signoff/padphasetemp/spec/model \
+	  $(foreach corner,$(MISMATCH_CORNERS),$(corner)=build/mismatch/$(corner)/spec/model)

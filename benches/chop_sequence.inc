@@ -1,13 +1,25 @@
-* chopping controls from the bench, in phase_acc's order of states (landed, polarity, both,
-* channel): the deck places each toggle chop_delay after the zero crossing of the signal wave on
-* which the lagging comparator rises, a falling one with the polarity exchanged; a state's measured
-* edges end within blank + measured - 0.5 periods of its toggle, and the next toggle follows the
-* first such crossing after that
-.param chop_arm = '(4 + chop_measured) / fref'
-* later than the lagging comparator's own rise at every corner, which phase_acc waits for
-.param chop_delay = 0.4u
-.csparam arm = 'chop_arm'
-.csparam toggle_delay = 'chop_delay'
+* chopping controls from the bench, stepped in phase_acc's order of states (landed, polarity, both,
+* channel) from a start in the channel exchange, so that every state follows its toggle as in a
+* reading; the deck places each toggle while the transient runs, logic_delay after the lagging
+* comparator's rise, where phase_acc's synchroniser puts it
+.param chop_blank = 4
+.param chop_counted = 41
+.param logic_delay = 33n
+* the start from the operating point leaves a tail of about 0.01 deg that takes 8 periods to fade
+.param settle_periods = 8
+* a reading counts periods 4 to 44 of each state by cmp_ref's rises; periods 8 and 9 carry about
+* the same share of a toggle's decaying residue on the couplers, and the states' errors cancel, so
+* their mean over the four states stands for the reading's (within 0.001 deg of 41 periods a state
+* for the nominal part and the worst-residue samples at tt and slow_cold)
+.param window_first = 8
+.param window_periods = 2
+.param state_periods = 10
+.csparam blank = 'chop_blank'
+.csparam first = 'window_first'
+.csparam measured = 'window_periods'
+.csparam state_length = 'state_periods'
+.csparam settle = 'settle_periods'
+.csparam toggle_delay = 'logic_delay'
 
 * edges of 2 ns: with 0.5 ns ramps ngspice can stop with a timestep too small at the chopper's
 * level shifters

@@ -43,7 +43,15 @@ set vce_max = -10
 set ramps = ( 1u 1u 1u 1u 1u 1u 100u 100u 100u 100u 100u 100u 1u )
 set biases = ( 1 1 2 2 3 3 1 1 2 2 3 3 1 )
 set drives = ( 1 0 1 0 1 0 1 0 1 0 1 0 1 )
-set stops = ( 26u 26u 26u 26u 26u 26u 125u 125u 125u 125u 125u 125u 60u )
+
+* 1 us ramps run at 5 ns and 100 us ramps at 10 ns, because the input stage turning on near
+* vdd = 1.6 V stops the run with timestep too small at 10 ns (slow_cold) and 20 ns (tt)
+set steps = ( 5n 5n 5n 5n 5n 5n 10n 10n 10n 10n 10n 10n 5n )
+
+* a case ends once its peaks have passed and, where the reference current flows, the supply current
+* is within 1% of its settled value. With the reference current late (cases 9 and 10) vce rises to
+* its settled value, so those run 20 us past the step
+set stops = ( 20u 20u 20u 20u 20u 20u 110u 110u 125u 125u 110u 110u 55u )
 set starts = ( 0 0 0 0 0 0 0 0 0 0 0 0 10u )
 
 foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
@@ -79,7 +87,17 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12 13
     alterparam tup = 40u
   end
   reset
-  tran 5n $stops[$case]
+  * reset clears the save list
+  save vce_max
+  tran $steps[$case] $stops[$case]
+
+  * a transient that stops with timestep too small keeps its vectors up to that point, and the
+  * measure would read them as a smaller peak
+  let reached = time[length(time) - 1]
+  if reached < $stops[$case] - 1n
+    echo "startup: case $case stopped at $&reached s"
+    quit 1
+  end
 
   meas tran case_max max v(vce_max) from=$starts[$case] to=$stops[$case]
 

@@ -35,8 +35,14 @@ rsrcn srcn refn 10k
 x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
 
 * 64 MHz clock, reset and start from the bench
-vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n {tclk / 2 - 0.5n} {tclk})
-rclk clk_src clk_a 50
+* The clock is an XSPICE oscillator rather than a source, because only phase_acc reads it and a
+* pulse source puts analog breakpoints at every edge. Its edges come 0.356 ns after each half
+* period, where the bench's former pulse clock reached phase_acc through its bridge, so that
+* phase_acc samples in the same 0.1 ns Icarus ticks. It starts high instead of rising at 0.356 ns,
+* which is in reset.
+.param tedge = 0.356n
+aclk 0 clk clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[64e6 64e6] init_phase={180 - 360 * tedge / tclk}
 vrst rst_src 0 pwl(0 0 100n 0 105n {vddd})
 rrst rst_src rst_a 1k
 vstart start_src 0 pwl(0 0 {tstart} 0 {tstart + 5n} {vddd} {tstart + 300n} {vddd} {tstart + 305n} 0)
@@ -52,8 +58,8 @@ vw2 w2_a 0 {vddd}
 vw1 w1_a 0 0
 vw0 w0_a 0 0
 
-abridge [clk_a rst_a start_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a cmp_ref cmp_sig]
-+ [clk rst_n start w7 w6 w5 w4 w3 w2 w1 w0 ref_d sig_d] logic_in
+abridge [rst_a start_a w7_a w6_a w5_a w4_a w3_a w2_a w1_a w0_a cmp_ref cmp_sig]
++ [rst_n start w7 w6 w5 w4 w3 w2 w1 w0 ref_d sig_d] logic_in
 .model logic_in adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p
 
 * inputs and outputs in port order, vectors msb first
@@ -62,7 +68,10 @@ adut [clk rst_n start w7 w6 w5 w4 w3 w2 w1 w0 ref_d sig_d]
 + p11 p10 p9 p8 p7 p6 p5 p4 p3 p2 p1 p0
 + q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12
 + q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] phase_acc_logic
-.model phase_acc_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_acc.vvp"] delay=10p
+* Outputs follow the clock by 10 ns, no less than the transient's 10 ns step limit, so that they
+* never cut back an accepted step. A cut step that ngspice then rejected had already taken Icarus
+* past the new time, which the Icarus shim reports as a time reversal.
+.model phase_acc_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_acc.vvp"] delay=10n
 
 * chop outputs into the chopper as 1.2 V logic, with 2 ns edges as in the chopping sequence of
 * the trim bench
@@ -97,7 +106,7 @@ bperiod period_n 0 v =
 
 .control
 set num_threads=1
-tran 10n $&tstop
+tran 10n $&tstop 0 10n
 let last = length(time) - 1
 let phase_count = v(phase_n)[last]
 let period_count = v(period_n)[last]

@@ -9,8 +9,6 @@ padphasetemp trim: lag in the four chopping states at -40 C, 27 C and 85 C, read
 .include ../spice/padphasetemp.spice
 
 .param period = '1 / fref'
-.param chop_blank = 4
-.param chop_measured = 1
 .param supply_points = 1
 .param trim_point = 1
 .param fit_sweep = 0
@@ -20,8 +18,6 @@ padphasetemp trim: lag in the four chopping states at -40 C, 27 C and 85 C, read
 .param harmonic_amp = '0.1 * 10 ** (harmonic_level / 20)'
 .include harmonics_worst.inc
 .csparam period = '1 / fref'
-.csparam blank = 'chop_blank'
-.csparam measured = 'chop_measured'
 .csparam half_vddd = 'vddd / 2'
 .csparam corner_vdd = 'vdd'
 .csparam supply_runs = 'supply_points'
@@ -50,8 +46,14 @@ rsrcn srcn refn 10k
 x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
 .include chop_sequence.inc
 
+* operating points start with gmin stepping, and the last resort is a 200 us transient, because
+* the default path fails for some mismatch samples (fast_hot sample 11 at 27 C) and the default
+* 10 us transient leaves a wrong state without an error
+.option noopiter
+
 .control
 set num_threads=1
+optran 0 1 1 100n 200u 0
 save v(cmp_ref) v(cmp_sig) v(chop_pol) v(chop_chan) v(x1.a) v(x1.b) v(x1.f) v(x1.g)
 + v(x1.ac) v(x1.bc) v(x1.fc) v(x1.gc)
 set threshold = "$&half_vddd"
@@ -74,17 +76,32 @@ if off_trim
   set temps = ( $temps 27 )
   set supplies = ( $supplies 3.3 )
 end
-if supply_runs > 0.5
-  set names = ( $names s30 s36 )
-  set temps = ( $temps 27 27 )
-  set supplies = ( $supplies 3.0 3.6 )
+* a supply point at the corner's own supply repeats p27, which stands for it
+let low_apart = abs(vdd_corner - 3.0) gt 1e-6 and supply_runs gt 0.5
+let high_apart = abs(vdd_corner - 3.6) gt 1e-6 and supply_runs gt 0.5
+if low_apart
+  set names = ( $names s30 )
+  set temps = ( $temps 27 )
+  set supplies = ( $supplies 3.0 )
 end
+if high_apart
+  set names = ( $names s36 )
+  set temps = ( $temps 27 )
+  set supplies = ( $supplies 3.6 )
+end
+echo "supply_points = $&supply_runs"
 
 echo "harmonic_level_db = $&level_db"
 echo "sweep_k = $&harmonic_k"
 echo "sweep_phase_deg = $&harmonic_phase"
 echo "chop_blank_periods = $&blank"
-echo "chop_measured_periods = $&measured"
+echo "window_first_period = $&first"
+echo "window_periods = $&measured"
+
+* toggles from the start in the channel exchange: to landed, polarity, both and channel; the
+* lagging comparator before each, and 1 where the toggle exchanges the channels
+set lagging = ( cmp_ref cmp_sig cmp_sig cmp_ref )
+set exchanged = ( 1 0 1 0 )
 
 let index = 0
 foreach name $names
@@ -97,79 +114,106 @@ foreach name $names
   reset
   option temp=$run_temp
   let logic_level = half_vddd * 2
+  set high = "$&logic_level"
+  set polpts = ( 0 0 )
+  set chanpts = ( 0 $high )
+  alter @vchoppol[pwl] = [ $polpts ]
+  alter @vchopchan[pwl] = [ $chanpts ]
 
-  * toggle times: the signal coupler's phase at fref from the source gives its zero crossings,
-  * as fractions of a period
+  * the signal coupler's phase at fref gives the signal wave's crossings, as fractions of a period
   ac lin 1 $&fref $&fref
   let crossing = -cph(v(x1.fc) - v(x1.gc)) / (2 * pi)
   let rising = crossing - floor(crossing)
   let falling = rising + 0.5 - floor(rising + 0.5)
-  let segment = (blank + measured - 0.5) * period
-  let toggle1 = (floor(arm / period - rising) + 1 + rising) * period + toggle_delay
-  let search = (toggle1 + segment - toggle_delay) / period
-  let toggle2 = (floor(search - falling) + 1 + falling) * period + toggle_delay
-  let search = (toggle2 + segment - toggle_delay) / period
-  let toggle3 = (floor(search - falling) + 1 + falling) * period + toggle_delay
-  let t_end = toggle3 + segment + period / 10
-  set t_stop = "$&t_end"
-  let high = logic_level
-  let ramp1 = toggle1 + 2n
-  let ramp2 = toggle2 + 2n
-  let ramp3 = toggle3 + 2n
-  alter @vchoppol[pwl] = [ 0 0 $&toggle1 0 $&ramp1 $&high $&toggle3 $&high $&ramp3 0 ]
-  alter @vchopchan[pwl] = [ 0 0 $&toggle2 0 $&ramp2 $&high ]
+  * the lagging comparator rises on a rising crossing before the polarity exchange, on a falling one
+  * after it
+  set kinds = ( "$&rising" "$&rising" "$&falling" "$&falling" )
+  let t_next = settle * period
+  let t_long = (settle + 4 * (state_length + 1) + 1) * period
+  set t_next = "$&t_next"
+  set t_long = "$&t_long"
 
-  * 10 ns steps put the mean lag of the states within 0.003 deg of 5 ns steps at tt
-  tran 10n $t_stop
-
-  * toggle times
-  let toggle = vector(4)
-  let t_one = -1
-  let t_two = -1
-  let t_three = -1
-  meas tran t_one when v(chop_pol)=$threshold rise=1
-  meas tran t_two when v(chop_chan)=$threshold rise=1
-  meas tran t_three when v(chop_pol)=$threshold fall=1
-  if t_one <= 0 or t_two <= t_one or t_three <= t_two
-    echo "trim: the chopper did not step through its states in run $name"
+  * each toggle waits for the lagging comparator's rise after the state's window, found by pausing
+  * the transient there; 10 ns steps put the mean lag of the states within 0.003 deg of 5 ns steps
+  * at tt
+  set toggles = ( )
+  set pol = 0
+  set chan = 1
+  foreach step 1 2 3 4
+    let fraction = $kinds[$step]
+    let t_search = (floor($t_next / period - fraction) + 1 + fraction) * period - period / 4
+    delete all
+    stop when time > $&t_search when v($lagging[$step]) > $threshold
+    if $step = 1
+      tran 10n $t_long
+    else
+      resume
+    end
+    let t_hit = time[length(time) - 1]
+    let t_on = t_hit + toggle_delay
+    let t_up = t_on + 2n
+    if $exchanged[$step] = 1
+      if $chan = 1
+        set chanpts = ( $chanpts $&t_on $high $&t_up 0 )
+        set chan = 0
+      else
+        set chanpts = ( $chanpts $&t_on 0 $&t_up $high )
+        set chan = 1
+      end
+      alter @vchopchan[pwl] = [ $chanpts ]
+    else
+      if $pol = 1
+        set polpts = ( $polpts $&t_on $high $&t_up 0 )
+        set pol = 0
+      else
+        set polpts = ( $polpts $&t_on 0 $&t_up $high )
+        set pol = 1
+      end
+      alter @vchoppol[pwl] = [ $polpts ]
+    end
+    set toggles = ( $toggles "$&t_on" )
+    let t_next = t_on + state_length * period
+    set t_next = "$&t_next"
+  end
+  let t_final = $t_next + 0.1 * period
+  delete all
+  stop when time > $&t_final
+  resume
+  if time[length(time) - 1] < t_final
+    echo "trim: the transient ended before the last state's window in run $name"
     quit 1
   end
-  let toggle[1] = t_one
-  let toggle[2] = t_two
-  let toggle[3] = t_three
   let coupler_in = v(x1.ac) - v(x1.bc)
   let coupler_out = v(x1.fc) - v(x1.gc)
 
-  * every state: the comparators' lag and the coupler outputs' own lag over the measured periods,
-  * which start after the toggle's period and blank - 1 settling periods (state 0 from the
-  * fourth rise of the run); each edge pairs with the other channel's nearest edge of its kind
+  * every state: the comparators' lag and the coupler outputs' own lag over the window's periods,
+  * counted by cmp_ref's rises after the toggle as phase_acc counts them; each edge pairs with the
+  * other channel's nearest edge of its kind
   let lag_states = vector(4)
   let coupler_states = vector(4)
   foreach state 0 1 2 3
-    if $state = 0
-      let first = 4
-      let t_from = 0
-    else
-      let first = blank
-      let t_from = toggle[$state]
-    end
+    let slot = $state + 1
+    set t_from = $toggles[$&slot]
     let lag_sum = 0
     let coupler_sum = 0
     let edges = 0
     let k = first
     while k < first + measured
+      let t_rise = -1
+      let t_fall = -1
+      meas tran t_rise when v(cmp_ref)=$threshold rise=$&k td=$t_from
+      meas tran t_fall when v(cmp_ref)=$threshold fall=1 td=$&t_rise
       foreach edge rise fall
-        let t_ref = -1
+        let t_ref = t_$edge
         let t_sig = -1
         let t_in = -1
         let t_out = -1
-        meas tran t_ref when v(cmp_ref)=$threshold $edge=$&k td=$&t_from
         let t_near = t_ref - period / 2
         meas tran t_sig when v(cmp_sig)=$threshold $edge=1 td=$&t_near
         let t_span = t_ref - period
         meas tran t_in when coupler_in=0 $edge=1 td=$&t_span
         meas tran t_out when coupler_out=0 $edge=1 td=$&t_in
-        if t_ref < 0 or t_sig < 0 or t_in < 0 or t_out < 0
+        if t_rise < 0 or t_fall < 0 or t_sig < 0 or t_in < 0 or t_out < 0
           echo "trim: state $state edge $edge $&k missing in run $name"
           quit 1
         end
@@ -193,24 +237,24 @@ foreach name $names
   echo "coupler_lag_deg_$name = $&coupler_lag"
   echo "comparator_share_deg_$name = $&share"
 
-  * the core's own crossings in state 0, a diagnostic: a part whose output offset exceeds its
-  * swing never crosses and still reads through the couplers, so the crossings are measured only
-  * where the output passes zero by a tenth of its swing on both sides, because a failed measure
-  * would void the run
+  * the core's own crossings over the landed state's window, a diagnostic: a part whose output
+  * offset exceeds its swing never crosses and still reads through the couplers, so the crossings are
+  * measured only where the output passes zero by a tenth of its swing on both sides, because a
+  * failed measure would void the run
   let core_in = v(x1.a) - v(x1.b)
   let core_out = v(x1.f) - v(x1.g)
-  let t_from = 3 * period
-  let t_to = 6 * period
+  let t_from = $toggles[1] + (first - 1) * period
+  let t_to = t_from + 3 * period
   meas tran out_high max core_out from=$&t_from to=$&t_to
   meas tran out_low min core_out from=$&t_from to=$&t_to
   let margin = (out_high - out_low) / 10
   if out_high > margin and out_low < -margin
     let core_sum = 0
-    foreach k 4 5
+    foreach k 1 2
       foreach edge rise fall
         let t_in = -1
         let t_out = -1
-        meas tran t_in when core_in=0 $edge=$k
+        meas tran t_in when core_in=0 $edge=$k td=$&t_from
         meas tran t_out when core_out=0 $edge=1 td=$&t_in
         if t_in < 0 or t_out < 0
           echo "trim: the core's crossing $edge $k missing in run $name"
@@ -224,8 +268,6 @@ foreach name $names
   else
     echo "note: the core's output does not cross zero in run $name"
   end
-  let t_from = 4 * period
-  let t_to = t_one
   meas tran offset_in avg core_in from=$&t_from to=$&t_to
   meas tran offset_out avg core_out from=$&t_from to=$&t_to
   meas tran swing_in pp core_in from=$&t_from to=$&t_to

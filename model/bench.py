@@ -3,12 +3,15 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from model import error_model as em
 from model.blocks import END_TEMPS, TEMPS, BlockRunError, BlockRuns
+from model.agree import compare, transient_deck, trim_agreement
 from model.reading_law import ReadingLaw, load_correction
+from model.trim import read_figures, runs as trim_runs
 
 NOISE_SIGMAS = 3
 
@@ -19,10 +22,6 @@ def environment():
                 float(os.environ["SIGNOFF_VDD"]))
     except KeyError as missing:
         raise BlockRunError(f"{missing.args[0]} is not set") from None
-
-
-def comparator_keys(corner_vdd):
-    return [(t_c, corner_vdd) for t_c in END_TEMPS]
 
 
 def record_temps():
@@ -38,18 +37,39 @@ def record_temps():
 
 
 def build(runs, corner_vdd):
-    points, chain_noise, drive = runs.chain(corner_vdd, temps=record_temps())
-    delay = runs.comparators(points, comparator_keys(corner_vdd))
-    model = em.ChainModel(points, delay, drive)
-    return model, points, chain_noise
+    points, noise = runs.chain(corner_vdd, temps=record_temps())
+    transient = runs.transient(corner_vdd)
+    model = em.ChainModel(points, transient)
+    return model, points, noise, transient
 
 
-def jitter_s(model, points, chain_noise, comparator_noise, key):
+def mismatch_sample(header):
+    """A mismatch sample's header takes the kit's mismatch sections."""
+    return "_mismatch" in Path(header).read_text()
+
+
+def transistor_chain(runs, header, netlist, model_points, transient, correction, corner_vdd):
+    """The transistor chain's lags beside the model's at the three end temperatures, and both errors
+    after the trim at 27 C and 3.3 V, through the agree bench's transient."""
+    model = em.ChainModel(model_points, transient, harmonic_level_db=-200)
+    off_trim = abs(corner_vdd - em.TRIM_POINT[1]) > 1e-6
+    log = runs.run_text("trim", transient_deck(header, netlist, runs.options, trim_point=off_trim))
+    chain_figures = read_figures(log)
+    chain = {name: run for name, run in trim_runs(chain_figures).items() if name != "trim"}
+    differences = compare(model, chain, corner_vdd)
+    figures = {f"transistor_lag_deg_{tag(key)}": model.lag_deg(key) - value for key, value in differences.items()}
+    figures.update({f"difference_deg_{tag(key)}": value for key, value in differences.items()})
+    figures["phase_err_deg"] = max(abs(value) for value in differences.values())
+    figures.update(trim_agreement(model, chain_figures, correction))
+    return figures
+
+
+def jitter_s(model, points, noise, key):
     t_c = key[0]
-    freq, own_ref, gain_ref = comparator_noise[t_c]["ref"]
-    _, own_sig, gain_sig = comparator_noise[t_c]["sig"]
-    chain_freq, chain_ref = chain_noise[t_c]["ref"]
-    _, chain_sig = chain_noise[t_c]["sig"]
+    freq, own_ref, gain_ref = noise[t_c]["own"]["ref"]
+    _, own_sig, gain_sig = noise[t_c]["own"]["sig"]
+    chain_freq, chain_ref = noise[t_c]["chain"]["ref"]
+    _, chain_sig = noise[t_c]["chain"]["sig"]
     if len(chain_freq) != len(freq) or not np.allclose(chain_freq, freq, rtol=1e-6):
         raise BlockRunError("the chain and comparator noise runs have different frequencies")
     peak = em.SOURCE_PEAK_V * points[key]["comparator_drive"][1]
@@ -57,16 +77,16 @@ def jitter_s(model, points, chain_noise, comparator_noise, key):
                            model.core_lag_deg(key), peak)
 
 
-def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed):
+def resolution(model, points, noise, corner_vdd, seed):
     """Rms reading noise of one window at each end temperature and 27 C."""
     window_s = em.WINDOW_PERIODS / em.F_REF
     results = {}
     for t_c in END_TEMPS:
         key = (t_c, corner_vdd)
         lag = model.lag_deg(key)
-        jitter = jitter_s(model, points, chain_noise, comparator_noise, key)
+        jitter = jitter_s(model, points, noise, key)
         count = em.count_lag_deg(lag, 0.0, jitter, seed=seed)
-        current, freq, density = mirror_noise[t_c]
+        current, freq, density = noise[t_c]["mirror"]
         # If scales w0, and d lag / d ln w0 is -sin(lag)
         if_lag = math.degrees(math.sin(math.radians(lag)) * em.window_noise_deg(freq, density, window_s) / current)
         lag_rms = math.hypot(float(np.std(count)), if_lag)
@@ -110,12 +130,17 @@ def main():
         folder, header, netlist, corner_vdd = environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         runs = BlockRuns(folder, header, netlist)
-        model, points, chain_noise = build(runs, corner_vdd)
-        comparator_noise = runs.comparator_noise(points, corner_vdd)
-        mirror_noise = runs.mirror_noise(points, corner_vdd)
+        model, points, block_noise, transient = build(runs, corner_vdd)
         correction = load_correction()
         errors = model.errors(correction)
-        noise = resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed)
+        noise = resolution(model, points, block_noise, corner_vdd, seed)
+        # the transistor chain runs beside the model on the typical corner's mismatch samples, and at
+        # another corner when asked (make mismatch-corners)
+        asked = float(os.environ.get("SIGNOFF_TRANSISTOR_CHAIN") or 0) > 0.5
+        typical = os.environ.get("SIGNOFF_CORNER") == "tt"
+        chain = {}
+        if mismatch_sample(header) and (typical or asked):
+            chain = transistor_chain(runs, header, netlist, points, transient, correction, corner_vdd)
     except (BlockRunError, ValueError, OSError) as fault:
         sys.exit(f"model: {fault}")
 
@@ -150,6 +175,7 @@ def main():
         figures[f"harmonic_{k}_a_c"] = amplitude
         figures[f"harmonic_{k}_worst_phase_deg"] = math.degrees(model.worst_phase[k]) % 360
     figures["harmonics_sum_c"] = sum(amplitudes.values())
+    figures.update(chain)
     print("note: resolution is estimated from .noise and the counting of a 64 MHz clock on both edges; "
           "the trim error adds 3 sigma of the stored reading's noise")
     for name, value in figures.items():

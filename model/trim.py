@@ -10,7 +10,7 @@ from model.reading_law import ReadingLaw, load_correction
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 TRIM_VDD = 3.3
-SUPPLY_RUNS = ("s30", "s36")
+SUPPLY_RUNS = {"s30": 3.0, "s36": 3.6}
 STATES = 4
 
 
@@ -106,6 +106,14 @@ def evaluate(figures, correction):
     ratios = [value for key, value in figures.items() if key.startswith("core_offset_ratio_")]
     if ratios:
         results["core_offset_ratio"] = max(ratios)
+    if figures.get("supply_points", 0) > 0.5:
+        # a supply point at the corner's own supply is the run at 27 C there
+        for name, vdd in SUPPLY_RUNS.items():
+            if name not in supply_errors:
+                same = [run for run in table.values()
+                        if abs(run["temp_c"] - 27) < 1e-6 and abs(run["vdd_v"] - vdd) < 1e-6]
+                if same:
+                    supply_errors[name] = law.reading_c(same[0]["lag_deg"]) - 27
     if supply_errors:
         if len(supply_errors) != len(SUPPLY_RUNS):
             raise ValueError("only one supply point was printed")

@@ -52,6 +52,25 @@ class KnownAnswers(unittest.TestCase):
         results = evaluate(corner(3.3, {"p85": -0.1}), NO_CORRECTION)
         self.assertLess(results["error_c_p85"], 0)
 
+    def test_supply_point_at_the_corner_supply_is_p27(self):
+        # at 3.0 V the deck runs s36 alone; p27 at 3.0 V, 0.1 deg above the law, stands for s30
+        for vdd, printed, repeated in ((3.0, "s36", "s30"), (3.6, "s30", "s36")):
+            with self.subTest(vdd=vdd):
+                figures = corner(vdd, {"p27": 0.1})
+                figures.update(run(printed, 27.0, 3.6 if printed == "s36" else 3.0, 90.0))
+                figures["supply_points"] = 1
+                results = evaluate(figures, NO_CORRECTION)
+                expected = evaluate(dict(figures, **run(repeated, 27.0, vdd, 90.1)), NO_CORRECTION)
+                self.assertAlmostEqual(results["supply_error_c"], expected["supply_error_c"], places=9)
+                self.assertGreater(results["supply_error_c"], 0.3)
+
+    def test_a_missing_supply_point_still_fails(self):
+        figures = corner(3.3)
+        figures.update(run("s36", 27.0, 3.6, 90.0))
+        figures["supply_points"] = 1
+        with self.assertRaises(ValueError):
+            evaluate(figures, NO_CORRECTION)
+
     def test_trim_point_at_another_supply(self):
         # the corner runs at 3.0 V; a trim 0.5 deg high reads every temperature low
         results = evaluate(corner(3.0, trim_lag=90.5), NO_CORRECTION)
