@@ -356,11 +356,22 @@ The lag at temperature T and supply V is the sum of four terms::
 
 phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the comparators' share after chopping: the mean over the channel states of the delay at the signal channel's swing less the delay at the reference channel's, each delay the mean of a rising and a falling edge. A polarity exchange shows a comparator its pure sine half a period later, so the model's polarity states repeat its channel states, and the asymmetry of the real waves that the polarity exchange removes is not in the model. The supply moves this share by at most 0.025 ns (0.002 deg) at 27 C at any corner, so it is taken from the corner's supply at every supply. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
 
+A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, so its devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing.
+
 The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
 
 The reading noise of one window of 180 periods, 164 of them counted (resolution_c_rms), is estimated from .noise and is not a transient noise simulation. The noise at each comparator input is referred back through the comparator's first stage. The input stage's noise reaches both comparators, the signal comparator a lag later through the all-pass, and it cancels near f_ref. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least.
 
 The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.185 C, 0.122 C and 0.246 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the model bench's run of commit 7bbbb0a, except the harmonic sweep's, which was run before chopping.
+
+Reading the lag on the transistors
+----------------------------------
+
+A reading counts periods 4 to 44 of each chopping state by cmp_ref's rises, and each toggle comes 33 ns after the lagging comparator's rise, when phase_acc's synchroniser passes it on. A toggle leaves a residue on the couplers that decays by 0.6 to 0.7 a period and moves the state's lag by up to 0.2 deg in its first counted periods, so the benches measure what a reading counts, not the first period after the blanking. The trim and psr benches pause the transient at the lagging comparator's rise and place each toggle 33 ns after it, start in the channel exchange so that every state follows its toggle, settle 8 periods before the first toggle and read periods 8 and 9 of each state, whose share of the residue matches the 41 counted periods. Against transients of 45 periods a state read from the exclusive-or time between cmp_ref's rises, as phase_acc counts them without its clock's quantisation, the benches' four-state mean reads within 0.0016 deg and 0.0012 deg for the nominal part at tt, 27 C and sample 8 at 85 C, and within 0.0050 deg and 0.0006 deg for the nominal part and sample 2 at slow_cold, -40 C (bench runs of the final decks, schematic and extracted core as in CI). A point then takes about 50 periods of transient.
+
+The agreement runs take a shortcut: one period a state, the first after phase_acc's 4 blanked periods, with the first toggle one period after the start, about 22 periods a point. It reads 0.010 deg to 0.014 deg from a reading's mean in the four cases above, plus the start's own tail in state 0, within about 0.02 deg in all, a tenth of the agreement limits. The agree bench and the transistor chain beside the model's tt samples use it.
+
+The psr bench's vddd shift is the difference of two such points 0.24 V apart, and small errors of the measure become large there: at slow_cold the bench reads 0.565 C/V, where the 45-period transients at 1.08 V and 1.32 V give 0.496 C/V. The bench's states last about 10 periods, and what a toggle leaves beyond that depends on vddd; a reading's states last 45.
 
 Results
 -------

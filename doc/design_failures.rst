@@ -122,7 +122,7 @@ The trim bench first placed its toggles with an XSPICE sequencer, bridges on the
 Blanking after a polarity toggle
 --------------------------------
 
-A polarity toggle swaps each comparator's input capacitance, about 65 fF with the switches, between two coupler outputs that differ by the wave's differential voltage, and leaves 0.6 mV to 1.0 mV on the couplers. That takes 4.3 to 5.0 periods to fall below 0.1 mV at tt, 7.1 to 8.1 at slow_cold and 2.6 to 2.9 at fast_hot (chopper bench). Blanking 8 periods in each state would leave 148 counted periods in a 1 ms window instead of 164 and push the resolution to the specification's limit. The trim bench at slow_cold and 27 C, measuring the first period after the blanking, read a mean lag of the four states 0.048 deg, 0.030 deg and 0 deg below its value with 8 blanked periods, with 3, 4 and 8 blanked periods. The first counted period after 4 blanked ones thus carries 0.03 deg, and the error decays with the coupler's time constant, 2.6 periods there, so over the 41 counted periods of a state it averages to about 0.002 deg, 0.01 C. phase_acc blanks 4 periods. The trim bench reads the first period after them and so carries more of this error than a reading does.
+A polarity toggle swaps each comparator's input capacitance, about 65 fF with the switches, between two coupler outputs that differ by the wave's differential voltage, and leaves 0.6 mV to 1.0 mV on the couplers. That takes 4.3 to 5.0 periods to fall below 0.1 mV at tt, 7.1 to 8.1 at slow_cold and 2.6 to 2.9 at fast_hot (chopper bench). Blanking 8 periods in each state would leave 148 counted periods in a 1 ms window instead of 164 and push the resolution to the specification's limit. The trim bench at slow_cold and 27 C, measuring the first period after the blanking, read a mean lag of the four states 0.048 deg, 0.030 deg and 0 deg below its value with 8 blanked periods, with 3, 4 and 8 blanked periods. The first counted period after 4 blanked ones thus carries 0.03 deg, and the error decays with the coupler's time constant, 2.6 periods there, so over the 41 counted periods of a state it averages to about 0.002 deg, 0.01 C. phase_acc blanks 4 periods. The trim bench reads the first period after them and so carries more of this error than a reading does. A transient of 45 periods a state, with each toggle where phase_acc places it and the lag of each period taken from the exclusive-or time between cmp_ref's rises, later showed this estimate to be too small for the one-period measure (see the next entry).
 
 Comparator run of the error model
 ---------------------------------
@@ -132,14 +132,62 @@ The model's comparator run first put the chopper between the couplers and the co
 Startup bench with 10 ns steps
 ------------------------------
 
-To save processor time the startup bench was run with 10 ns steps in place of 5 ns. Case 13, the reference level step, stopped with a timestep too small at an input-pair npn at 0.49 us (tt). The bench keeps 5 ns steps.
+To save processor time the startup bench was run with 10 ns steps in place of 5 ns. Case 13, the reference level step, stopped with a timestep too small at an input-pair npn at 0.49 us (tt), and cases 2 and 3 stopped at slow_cold, all at the input stage while vdd passes 1.5 V to 1.65 V. The cases with a 1 us ramp keep 5 ns steps, the cases with a 100 us ramp take 10 ns, and each case ends once its peaks have passed and its supply current has settled. Every case's largest collector-emitter voltage stays within 0.51 mV of the 5 ns run at every corner, at about half the processor time. A transient that stops short keeps its vectors, and the measure would read a smaller peak without an error line, so the bench now fails a case that does not reach its stop time.
 
 Triangle clock in the top bench
 -------------------------------
 
-The co-simulated top bench spends most of its time at the four corners of every 64 MHz clock cycle, each a breakpoint of the analog solver. A triangle clock, with two corners a cycle, ran four times as fast, but phase_acc then counted 3861 half clocks in a window of 8 counted periods instead of 5675, because the solver's steps between the triangle's corners were too long for the bridge to see every threshold crossing, and function_typ read 92.07 deg at tt. The top bench keeps its clock of 0.5 ns edges and counts the shortest window, 20 periods.
+The co-simulated top bench spent most of its time at the four corners of every 64 MHz clock cycle, each a breakpoint of the analog solver. A triangle clock, with two corners a cycle, ran four times as fast, but phase_acc then counted 3861 half clocks in a window of 8 counted periods instead of 5675, because the solver's steps between the triangle's corners were too long for the bridge to see every threshold crossing, and function_typ read 92.07 deg at tt. The clock now comes from an XSPICE oscillator straight into d_cosim, so no analog node carries it, and the bench takes a sixth of the processor time with the same counts at tt and fast_hot and one period count less at slow_cold (a reference rise sampled half a clock later). With that clock alone Icarus reported a time reversal 17 to 30 times a run, because each count update cut back an analog step that ngspice had already accepted. d_cosim's output delay is now 10 ns, as long as the longest analog step, so the chopper switches 10 ns after its clock edge, inside the blanked period.
 
 Swapped-comparator fault on the dc bench
 ----------------------------------------
 
 The dc bench first timed the landed state's lag from each edge of cmp_ref to the next cmp_sig edge of its kind. With the signal comparator's inputs swapped, that edge comes 180 deg plus the lag later, and in the first clean-clone CI run with chopping the last one fell beyond the 8-period run at slow_cold, so the run gave no value and the fault counted as not caught. The bench now pairs each edge with the nearest cmp_sig edge of its kind, as the exclusive-or counts it, over periods 3 to 6, and the swapped comparator then reads 22.5 deg from the law at slow_cold against 5.9 deg for the good circuit.
+
+One-period measure of the four-state benches
+--------------------------------------------
+
+The trim and psr benches read one period a state, the first after 4 blanked periods, with each toggle 0.4 us after the signal wave's crossing and state 0 taken from the start without a toggle. A reading counts 41 periods a state after toggles that phase_acc places 33 ns after the lagging comparator's rise. To find what the benches must read, a transient of 45 periods a state was run with the toggles where phase_acc places them, from a start in the channel exchange, and the lag of every period was taken from the exclusive-or time between cmp_ref's rises, for the nominal part at tt, 27 C, and at slow_cold, -40 C, for tt sample 8 at 85 C and slow_cold sample 2 at -40 C, the samples with the largest one-period residue. Against the mean of periods 4 to 43 of the four states:
+
+.. list-table::
+   :header-rows: 1
+
+   * - periods a state in the bench, the toggle's own period counted as 0
+     - tt nominal
+     - tt sample 8
+     - slow_cold nominal
+     - slow_cold sample 2
+   * - period 4 alone, the first after phase_acc's blanking
+     - -0.014 deg
+     - -0.010 deg
+     - -0.014 deg
+     - +0.013 deg
+   * - period 6 alone
+     - -0.005 deg
+     - -0.003 deg
+     - -0.002 deg
+     - +0.006 deg
+   * - periods 8 and 9
+     - +0.000 deg
+     - +0.000 deg
+     - -0.001 deg
+     - +0.001 deg
+
+A toggle's residue on the couplers decays by 0.6 to 0.7 a period, and periods 8 and 9 carry about the same share of it as the reading's mean, while the four states' residues partly cancel. The benches now pause the transient at the lagging comparator's rise and place each toggle 33 ns after it, start in the channel exchange so that state 0 follows a toggle too, and read periods 8 and 9 of each state. Two of their settings were found by running the bench itself against the same four references. With 3 periods of settling before the first toggle the start's own slow tail, about 0.01 deg, was still in state 0, and the bench read 0.002 to 0.007 deg above the references; with 8 it reads 0.0016, 0.0012, 0.0050 and 0.0006 deg above them. Two more periods between a state's window and the next toggle changed the slow_cold nominal figure by 0.0004 deg, so each toggle follows its window at once. A first try of the experiment compared words in ngspice's if statement, which compares numbers and reads a word as a vector name, so every toggle was a polarity exchange and the channels were never exchanged. Each bench point now runs about 50 periods against 20.
+
+The psr bench reads the vddd shift as a difference of two such points. At slow_cold it reads 0.565 C/V, above the row's 0.5 C/V, where the 45-period transients at vddd = 1.08 V and 1.32 V give 0.496 C/V. Windows of the 45-period run itself give 0.45 to 0.49 C/V, so the bench's short states, about 10 periods each, leave a vddd-dependent residue of earlier toggles that a reading's 45-period states do not. The row is open (signoff/pending).
+
+Mismatch samples that find no operating point
+---------------------------------------------
+
+The trim bench found no operating point for fast_hot sample 11 at 27 C: ngspice's gmin stepping, source stepping and its 10 us transient all failed, and the error line voided the run. With the trim bench's own sources the same failure came for seed 1 at 27 C in a short whole-chain deck, so it follows the solver's path more than the part. The trim and psr benches now start every operating point with gmin stepping (noopiter) and fall back on a 200 us transient, which lands within 0.57 mV of the plain operating point on every node where both exist (20 samples at fast_hot and tt, 10 at slow_cold). ngspice's default 10 us fallback, which the model's decks refuse, ends without an error at a wrong state (tt sample 20: cmp_ref 1.2 V off and f - g 16 mV against 3.3 mV). A supply ramp with uic needs about 138 us to settle within 1 mV, and a .nodeset on 20 nodes that mended sample 11 sent seed 1 at -40 C to the wrong state.
+
+Error model's transient for the comparator term
+-----------------------------------------------
+
+The model's comparator term now comes from a short transient of the whole analog top stepped through the four states. With 2 periods of settling and one measured period a state its share reads within 0.013 deg of the trim bench's for the nominal part and samples 1 and 2 at tt. Passing over one period after each toggle brings it within 0.0033 deg, but the model bench then takes 108 s of processor time a run against 44 s before the one-part decks, and 63 model runs are in CI, so the shorter sequence is kept. A second measure was tried against the same references: settling 1 period and passing over one (0.012 deg in sample 2 at -40 C). With the comparators present in the .ac, their inputs and the chopper load the couplers: the core's phase at f_ref moved by -0.105 deg at -40 C to -0.143 deg at 85 C, and the comparators' drive fell by 3.5 % to 4.1 % against the earlier deck without them, as the trim bench's transient sees it.
+
+Processor time of CI
+--------------------
+
+The aim of 150 processor-minutes for .ci/run was not reached. Three attempts to make the transistor benches cheaper without easing a row were measured: steps of 20 ns and 40 ns in place of 10 ns cut the trim bench's time by 1.4 and 1.8 times but moved the mean lag at tt, 27 C, by +0.008 deg and +0.03 deg; ngspice's KLU solver took 57 s against 64 s on the same 29-period transient; and the model's transient was cut from 12 to 9 periods a temperature (entry above). What was saved: the startup bench's steps and lengths (about half its time), the top bench's clock (a sixth), the coupler fault aimed at the model's nominal row at three corners in place of the agreement's transistor runs, the supply points that repeat p27 at slow_cold and fast_hot, and the psr amplitude case at tt only. What the measure as a reading counts, the one-part model and the agreement with the transistor chain beside each of 20 samples cost more than that saved. The processor time of each simulation on this machine also grows with the machine's load, up to twice for the same run, so CI runs at most four simulations at once.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements, a second set of cases was raised later against the same plan, and a third review of the landed design led to comparator chopping (cases T1 to P5). The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
+The plan was reviewed before design work by reading it against the requirements, a second set of cases was raised later against the same plan, and a third review of the landed design led to comparator chopping (cases T1 to P5), and a fourth to benches that measure as a reading counts and a model whose samples are one part (T2, P2, V2, V3, V5). The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -170,13 +170,13 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C16
      - The coupler's phase lead of about 5 deg follows its rhigh bias resistors (-2300 ppm/K), and cancels only while both channels have one.
      - minor
-     - Both comparators sit behind identical couplers. A planted fault that wires the signal comparator past its coupler fails the model's agreement with the transistors.
-     - Fault signal_coupler_bypassed (row model_agreement).
+     - Both comparators sit behind identical couplers. A planted fault that wires the signal comparator past its coupler leaves the reference channel's lead alone, and the model, whose comparator term comes from the part's own transient, reads 4.3 C after trim at tt for the nominal part.
+     - Fault signal_coupler_bypassed (row trim_error_nominal, model bench).
    * - T1
      - Comparator offsets against a 16 mV drive set the error across mismatch. Sample 11 of 20 at tt read -1.37 C and +1.63 C at -40 C and 85 C on the transistors (trim bench), and the comparators' delay difference moved 0.36 deg and 0.30 deg of it. The core's mismatch leaves an offset and even harmonics on f - g, so an offset comparator moves the mean of its two edges, with a sign that only a polarity exchange turns round.
      - serious
      - The chopper cell exchanges each comparator's inputs and the two channels, and phase_acc steps it through four states with equal counted periods in every window. The trim bench reads the mean lag of the four states. Its 20 samples at tt read within 0.43 C (sample 8) after trim, against 1.63 C before chopping, while one chopping state trimmed and read alone would reach 1.62 C (sample 14). Sample 11, whose core output offset is 1.19 times its swing and never crosses zero, reads 0.23 C through the couplers (trim samples of commit d1ab032). With 20 samples at each corner (``make trim-samples``, outside CI) the worst errors after trim are 1.94 C at slow_cold (sample 2) and 1.72 C at fast_hot (sample 14), against 2.06 C and 1.82 C before chopping; they sit near each corner's own error, which chopping does not reach, and sample 11 at fast_hot found no operating point.
-     - Row trim_error_mismatch (trim bench, 20 samples at tt), ``make trim-samples`` at every corner (doc/trim_samples.rst).
+     - Row trim_error_mismatch (transistor chain beside each of 20 samples at tt in the model bench), ``make mismatch-corners`` at slow_cold and fast_hot (doc/mismatch_samples.rst). The figures in the fix column come from the one-period measure of that time (V2).
    * - T5
      - The reading followed vddd, the logic supply: 0.58 C/V at tt, 27 C, because each comparator's delay moves 88 ns/V and the two channels sat at different common modes (1.75 V and 1.45 V).
      - minor
@@ -197,3 +197,28 @@ The plan was reviewed before design work by reading it against the requirements,
      - minor
      - The couplers share one common mode (T5), and vddd has a row of its own.
      - Row vddd_shift at every corner.
+   * - T2
+     - The error model's mismatch samples were not one part: its comparator deck held only the couplers and comparators, so a seed landed on other devices than in the trim bench, and drove them with pure sines and ideal bias currents. Over 20 samples at tt the model and the transistors correlated at +0.28 and +0.22 at -40 C and 85 C.
+     - serious
+     - Every model deck instantiates the whole analog top in the trim bench's order, so each device has the trim bench's draw for the same seed. The comparators' share of the lag comes from a short transient of that part stepped through the four chopping states, and the couplers' phase difference from the .ac. At tt the agree bench's nominal figure fell from 0.168 deg to 0.053 deg (helper run before CI, 0.039 deg with the agreement's measure).
+     - Unit test of the draws (every model deck against the trim bench's, two seeds, a subset deck rejected). Rows model_agreement_mismatch and trim_agreement_mismatch (model bench, 20 samples at tt). ``make mismatch-corners`` at slow_cold and fast_hot.
+   * - P2
+     - A comparator run that holds the whole chain costs 50 s to 80 s a point, far more over 63 model runs than CI can take.
+     - serious
+     - The comparator term comes from one transient a temperature of 2 settling periods and one period a state, within 0.013 deg of the trim bench's share (design failures). The model bench takes about 100 s of processor time a run against 44 s before. The transistor chain beside each sample runs in the model bench's own tt sample runs, with one period a state after phase_acc's blanking, so the model is not run twice.
+     - Processor time of .ci/run (README), design failures.
+   * - V2
+     - The trim and psr benches read one period a state, the first after 4 blanked periods, with toggles 0.4 us after the signal wave's crossing, and carried a toggle's residue that a reading averages away: 1.36 C/V of vddd shift in a tt sample against 0.19 C/V over 4 periods a state.
+     - serious
+     - The benches toggle where phase_acc does, 33 ns after the lagging comparator's rise, start in the channel exchange and read periods 8 and 9 of each state after 8 periods of settling. Against transients of 45 periods a state read as phase_acc counts, for the nominal part and the worst-residue samples at tt and slow_cold, they read within 0.0016, 0.0012, 0.0050 and 0.0006 deg.
+     - Rows trim_error_transistors, harmonics_worst_phase, supply_shift and vddd_shift. vddd_shift reads 0.565 C/V at slow_cold on the bench, 0.496 C/V on the 45-period transients (open item).
+   * - V3
+     - A trim run with no operating point voids the run, though the part is normal: fast_hot sample 11 at 27 C.
+     - minor
+     - The trim and psr benches start each operating point with gmin stepping and fall back on a 200 us transient, which lands within 0.57 mV of the plain operating point in 50 samples tried.
+     - ``make mismatch-corners`` (fast_hot sample 11).
+   * - V5
+     - Minor: the chopper bench's break-before-make gap and settling have no row; the couplers' rhigh resistors pass the model's vmax at fast_hot; the benches' toggles sat 0.4 us after the crossing.
+     - minor
+     - The toggles now follow phase_acc's placement (V2). The gap and the vmax warnings are not addressed.
+     - Chopper bench (figures only).

@@ -1,7 +1,7 @@
 Error after trim with mismatch
 ==============================
 
-The trim bench runs the whole analog chain, with allpass_core and bias_mirrors extracted and the rest as schematics, in the four chopping states at -40 C, 27 C and 85 C at each corner's supply, and reads the mean lag of the states through the reading law after a trim at 27 C and 3.3 V. ``make trim-samples`` runs it with 20 mismatch samples at tt, slow_cold and fast_hot (supply points and source harmonics off) and writes the tables below. CI runs the tt samples as the row trim_error_mismatch; slow_cold and fast_hot are run only here, because they take about two processor-hours. Every table comes from the run of commit d1ab032 on 2026-12-26 (extracted core). A sample whose run stopped has no figures and is listed with its first error. The column for the states alone gives the largest error that one chopping state would read if it were trimmed and read by itself, as a measure of what chopping removes.
+Each mismatch sample is one part: the model bench's block runs instantiate the whole analog top in the trim bench's order, so every device has the same draw in the model and in the transistor chain (datasheet, error model). On every sample at tt the model bench also runs the transistor chain, allpass_core and bias_mirrors extracted and the rest as schematics, in the four chopping states at -40 C, 27 C and 85 C at the corner's supply, and reads its lag through the reading law after a trim at 27 C and 3.3 V. The transistor chain there reads one period a state after phase_acc's 4 blanked periods, a shortcut that stays within about 0.02 deg of a reading's four-state mean, against 0.001 deg for the trim bench's own window (datasheet, how the benches read the lag). The table gives each sample's error at both ends on the transistors and in the model, the transistors' largest error after trim (row trim_error_mismatch), the largest lag difference between model and transistors over the three temperatures (row model_agreement_mismatch) and the largest difference of the two errors after trim at the two ends (row trim_agreement_mismatch). CI runs the tt samples; ``make mismatch-corners`` runs slow_cold and fast_hot. A sample whose run stopped has no figures and is listed with its last line.
 
 .. samples
 

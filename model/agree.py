@@ -100,8 +100,10 @@ def main():
     try:
         runs = BlockRuns(folder, header, netlist)
         supplies = sorted({corner_vdd, em.TRIM_POINT[1]})
-        points, _ = runs.chain(corner_vdd, temps=TEMPS, supplies=supplies, noise_temps=())
-        model = em.ChainModel(points, runs.transient(corner_vdd, TEMPS), harmonic_level_db=-200)
+        points, _, drive = runs.chain(corner_vdd, temps=TEMPS, supplies=supplies, noise_temps=())
+        keys = [(t_c, corner_vdd) for t_c in TEMPS]
+        delay = runs.comparators(points, keys)
+        model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)
 
         log = runs.run_text("trim", transient_deck(header, netlist, runs.options, trim_point=asked))
         figures = read_figures(log)

@@ -24,6 +24,10 @@ def environment():
         raise BlockRunError(f"{missing.args[0]} is not set") from None
 
 
+def comparator_keys(corner_vdd):
+    return [(t_c, corner_vdd) for t_c in END_TEMPS]
+
+
 def record_temps():
     """Temperatures of the chain run: the standard seven, or every step from -40 C to 85 C for a record."""
     step = os.environ.get("SIGNOFF_TEMP_STEP")
@@ -37,10 +41,10 @@ def record_temps():
 
 
 def build(runs, corner_vdd):
-    points, noise = runs.chain(corner_vdd, temps=record_temps())
-    transient = runs.transient(corner_vdd)
-    model = em.ChainModel(points, transient)
-    return model, points, noise, transient
+    points, chain_noise, drive = runs.chain(corner_vdd, temps=record_temps())
+    delay = runs.comparators(points, comparator_keys(corner_vdd))
+    model = em.ChainModel(points, delay, drive)
+    return model, points, chain_noise, delay, drive
 
 
 def mismatch_sample(header):
@@ -48,10 +52,10 @@ def mismatch_sample(header):
     return "_mismatch" in Path(header).read_text()
 
 
-def transistor_chain(runs, header, netlist, model_points, transient, correction, corner_vdd):
+def transistor_chain(runs, header, netlist, points, delay, drive, correction, corner_vdd):
     """The transistor chain's lags beside the model's at the three end temperatures, and both errors
     after the trim at 27 C and 3.3 V, through the agree bench's transient."""
-    model = em.ChainModel(model_points, transient, harmonic_level_db=-200)
+    model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)
     off_trim = abs(corner_vdd - em.TRIM_POINT[1]) > 1e-6
     log = runs.run_text("trim", transient_deck(header, netlist, runs.options, trim_point=off_trim))
     chain_figures = read_figures(log)
@@ -64,12 +68,12 @@ def transistor_chain(runs, header, netlist, model_points, transient, correction,
     return figures
 
 
-def jitter_s(model, points, noise, key):
+def jitter_s(model, points, chain_noise, comparator_noise, key):
     t_c = key[0]
-    freq, own_ref, gain_ref = noise[t_c]["own"]["ref"]
-    _, own_sig, gain_sig = noise[t_c]["own"]["sig"]
-    chain_freq, chain_ref = noise[t_c]["chain"]["ref"]
-    _, chain_sig = noise[t_c]["chain"]["sig"]
+    freq, own_ref, gain_ref = comparator_noise[t_c]["ref"]
+    _, own_sig, gain_sig = comparator_noise[t_c]["sig"]
+    chain_freq, chain_ref = chain_noise[t_c]["ref"]
+    _, chain_sig = chain_noise[t_c]["sig"]
     if len(chain_freq) != len(freq) or not np.allclose(chain_freq, freq, rtol=1e-6):
         raise BlockRunError("the chain and comparator noise runs have different frequencies")
     peak = em.SOURCE_PEAK_V * points[key]["comparator_drive"][1]
@@ -77,16 +81,16 @@ def jitter_s(model, points, noise, key):
                            model.core_lag_deg(key), peak)
 
 
-def resolution(model, points, noise, corner_vdd, seed):
+def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed):
     """Rms reading noise of one window at each end temperature and 27 C."""
     window_s = em.WINDOW_PERIODS / em.F_REF
     results = {}
     for t_c in END_TEMPS:
         key = (t_c, corner_vdd)
         lag = model.lag_deg(key)
-        jitter = jitter_s(model, points, noise, key)
+        jitter = jitter_s(model, points, chain_noise, comparator_noise, key)
         count = em.count_lag_deg(lag, 0.0, jitter, seed=seed)
-        current, freq, density = noise[t_c]["mirror"]
+        current, freq, density = mirror_noise[t_c]
         # If scales w0, and d lag / d ln w0 is -sin(lag)
         if_lag = math.degrees(math.sin(math.radians(lag)) * em.window_noise_deg(freq, density, window_s) / current)
         lag_rms = math.hypot(float(np.std(count)), if_lag)
@@ -130,17 +134,19 @@ def main():
         folder, header, netlist, corner_vdd = environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         runs = BlockRuns(folder, header, netlist)
-        model, points, block_noise, transient = build(runs, corner_vdd)
+        model, points, chain_noise, delay, drive = build(runs, corner_vdd)
+        comparator_noise = runs.comparator_noise(points, corner_vdd)
+        mirror_noise = runs.mirror_noise(points, corner_vdd)
         correction = load_correction()
         errors = model.errors(correction)
-        noise = resolution(model, points, block_noise, corner_vdd, seed)
+        noise = resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed)
         # the transistor chain runs beside the model on the typical corner's mismatch samples, and at
         # another corner when asked (make mismatch-corners)
         asked = float(os.environ.get("SIGNOFF_TRANSISTOR_CHAIN") or 0) > 0.5
         typical = os.environ.get("SIGNOFF_CORNER") == "tt"
         chain = {}
         if mismatch_sample(header) and (typical or asked):
-            chain = transistor_chain(runs, header, netlist, points, transient, correction, corner_vdd)
+            chain = transistor_chain(runs, header, netlist, points, delay, drive, correction, corner_vdd)
     except (BlockRunError, ValueError, OSError) as fault:
         sys.exit(f"model: {fault}")
 

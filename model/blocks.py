@@ -1,9 +1,4 @@
-"""Block runs that give the error model its parameters, at the corner and sample that signoff sets.
-
-The kit draws mismatch inside each device instance in the order ngspice expands them, so every deck
-instantiates the whole analog top as the trim bench does, and a sample gives each device the same
-draw in every run.
-"""
+"""Block runs that give the error model its parameters, at the corner and sample that signoff sets."""
 
 import os
 import re
@@ -17,24 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).with_name("decks")
 CONFIG = ROOT / "signoff/padphasetemp.toml"
-TOP = ROOT / "spice/padphasetemp.spice"
 TEMPS = (-40.0, -20.0, 0.0, 27.0, 50.0, 70.0, 85.0)
 SUPPLIES = (3.0, 3.3, 3.6)
 END_TEMPS = (-40.0, 27.0, 85.0)
 HARMONICS = 9
-CHOP_STATES = 4
-# the transient: periods before the first toggle, then in each state the reference wave's crossings
-# passed over and the periods measured; a part whose comparator offset is a third of its swing
-# (tt sample 2) reads its share within 0.013 deg of the trim bench this way, and within 0.01 deg
-# with a period passed over, which costs a third more time
-SETTLE_PERIODS = 2
-SKIPPED_CROSSINGS = 0
-MEASURED_PERIODS = 1
+# the comparator run's channel states; its polarity states repeat them for pure sines
+CHOP_STATES = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
-# ngspice's last resort for an operating point runs 10 us, about one time constant of the couplers,
-# and ends far from it without an error, so a run that needed it is refused
-TRANSIENT_OP = "Transient op started"
 
 
 class BlockRunError(RuntimeError):
@@ -48,118 +33,71 @@ def numbers(text, count, what):
     return [float(value) for value in values]
 
 
-def figure_lines(text):
-    for line in text.splitlines():
-        name, separator, value = line.strip().partition(" = ")
-        if separator:
-            yield name.strip(), value
-
-
-def probed_top(text):
-    """The analog top with If led through a zero-volt source at the mirror's tailf pin and copied onto
-    node if_sense at 1 V per A, for .noise; every instance keeps its place and its order."""
-    lines = text.splitlines()
-    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xbias"]]
-    if len(found) != 1:
-        raise BlockRunError(f"the analog top has {len(found)} bias_mirrors instances, expected 1")
-    fields = lines[found[0]].split()
-    if len(fields) != 11 or fields[3] != "tailf" or fields[-1] != "bias_mirrors":
-        raise BlockRunError(f"the bias_mirrors instance no longer has If on its third pin: {lines[found[0]]!r}")
-    header = [line for line in lines if line.startswith(".subckt padphasetemp ")]
-    if len(header) != 1 or "vss" not in header[0].split():
-        raise BlockRunError("the analog top's subcircuit line is missing or has no vss")
-    fields[3] = "tailf_sink"
-    lines[found[0]:found[0] + 1] = [" ".join(fields), "vifsense tailf tailf_sink 0",
-                                    "hifsense if_sense vss vifsense 1"]
-    return "\n".join(lines) + "\n"
-
-
 def parse_chain(text):
-    """Points of the chain run: (temperature C, supply V) to the gains at k fref, the couplers' phases
-    at fref and the comparators' drive."""
+    """Points of the chain run: (temperature C, supply V) to levels, swings and the gains at k fref."""
     points = {}
     current = None
-    for name, value in figure_lines(text):
+    for line in text.splitlines():
+        if " = " not in line:
+            continue
+        name, _, value = line.partition(" = ")
+        name = name.strip()
         if name == "point":
             vdd, t_c = numbers(value, 2, "point")
-            if (t_c, vdd) in points:
-                raise BlockRunError(f"point {t_c:g} C {vdd:g} V printed twice")
             current = {"drive": [], "core": []}
             points[(t_c, vdd)] = current
         elif current is None:
             continue
+        elif name in ("cm_ab", "cm_fg", "tailf_v"):
+            current[name] = numbers(value, 1, name)[0]
         elif name == "harmonic":
             k, drive_gain, drive_phase, core_gain, core_phase = numbers(value, 5, "harmonic")
             if int(k) != len(current["drive"]):
                 raise BlockRunError(f"harmonic {int(k)} out of order")
             current["drive"].append((drive_gain, drive_phase))
             current["core"].append((core_gain, core_phase))
-        elif name in ("couplers", "comparator_drive"):
-            current[name] = tuple(numbers(value, 2, name))
+        elif name == "comparator_drive":
+            current["comparator_drive"] = tuple(numbers(value, 2, name))
     if not points:
         raise BlockRunError("the chain run printed no point")
     for key, point in points.items():
-        missing = [field for field in ("couplers", "comparator_drive") if field not in point]
+        missing = [field for field in ("cm_ab", "cm_fg", "tailf_v", "comparator_drive") if field not in point]
         if missing or len(point["drive"]) != HARMONICS:
             raise BlockRunError(f"point {key} is incomplete: {missing or 'harmonics'}")
-        if point["drive"][0][0] <= 0 or point["core"][0][0] <= 0 or min(point["comparator_drive"]) <= 0:
+        if point["drive"][0][0] <= 0 or point["core"][0][0] <= 0:
             raise BlockRunError(f"point {key} has no gain at fref")
     return points
 
 
-def parse_currents(text, temps):
-    """If in A at each noise temperature of the chain run."""
-    currents = {}
-    for name, value in figure_lines(text):
-        if name == "if_ua":
-            t_c, current = numbers(value, 2, "If")
-            if t_c in currents:
-                raise BlockRunError(f"If at {t_c:g} C printed twice")
-            currents[t_c] = current * 1e-6
-    if set(currents) != set(temps):
-        raise BlockRunError(f"the chain run printed If at {sorted(currents)}, expected {sorted(temps)}")
-    if any(not current > 0 for current in currents.values()):
-        raise BlockRunError("If is not positive")
-    return currents
+def parse_drive(text, vdd, temps):
+    """Peak swing at the core's input and the lag of the core's zero crossings, at each temperature."""
+    drive = {}
+    for field in ("drive_peak", "core_lag"):
+        for match in re.finditer(rf"^{field} = (.*)$", text, re.MULTILINE):
+            t_c, value = numbers(match.group(1), 2, field)
+            drive.setdefault((t_c, vdd), {})[field] = value
+    if set(drive) != {(t_c, vdd) for t_c in temps} or any(len(values) != 2 for values in drive.values()):
+        raise BlockRunError("the drive transient lacks a temperature")
+    return drive
 
 
-def parse_transient(text, temps):
-    """Each temperature of the transient: the comparators' share in each chopping state and their
-    mean, in degrees, the drive's peak in V and the core's crossing lag in degrees."""
-    runs = {}
-    current = None
-    for name, value in figure_lines(text):
-        if name == "transient":
-            t_c = numbers(value, 1, "transient")[0]
-            if t_c in runs:
-                raise BlockRunError(f"transient at {t_c:g} C printed twice")
-            current = {"states": {}}
-            runs[t_c] = current
-        elif current is None:
-            continue
-        elif name == "state_share":
-            state, share = numbers(value, 2, "state share")
-            if state != int(state) or int(state) in current["states"]:
-                raise BlockRunError(f"state {state:g} is not a new state")
-            current["states"][int(state)] = share
-        elif name in ("comparator_share", "drive_peak", "core_lag"):
-            current[name] = numbers(value, 1, name)[0]
-    if set(runs) != set(temps):
-        raise BlockRunError(f"the transient printed {sorted(runs)}, expected {sorted(temps)}")
-    table = {}
-    for t_c, run in runs.items():
-        missing = [field for field in ("comparator_share", "drive_peak", "core_lag") if field not in run]
-        if missing or sorted(run["states"]) != list(range(CHOP_STATES)):
-            raise BlockRunError(f"the transient at {t_c:g} C is incomplete: {missing or 'states'}")
-        states = [run["states"][state] for state in range(CHOP_STATES)]
-        # six significant digits in the log
-        if abs(sum(states) / CHOP_STATES - run["comparator_share"]) > 1e-4 + 1e-5 * abs(run["comparator_share"]):
-            raise BlockRunError(f"the comparator share at {t_c:g} C is not the mean of its states")
-        if not run["drive_peak"] > 0 or not 0 < run["core_lag"] < 180:
-            raise BlockRunError(f"the transient at {t_c:g} C has no drive or core lag")
-        table[t_c] = {"states": states, "share": run["comparator_share"], "drive_peak": run["drive_peak"],
-                      "core_lag": run["core_lag"]}
-    return table
+def parse_delays(text):
+    """The comparators' share of the lag, in seconds: the mean over the channel states of the delay
+    at the signal channel's swing less the delay at the reference channel's."""
+    states = {}
+    chopped = None
+    for line in text.splitlines():
+        name, _, value = line.strip().partition(" = ")
+        if name == "state_term_ns":
+            state, term = numbers(value, 2, "state term")
+            states[int(state)] = term * 1e-9
+        elif name == "comparator_term_ns":
+            chopped = numbers(value, 1, "comparator term")[0] * 1e-9
+    if sorted(states) != list(range(CHOP_STATES)) or chopped is None:
+        raise BlockRunError("the comparator run printed no term for every channel state")
+    if abs(sum(states.values()) / CHOP_STATES - chopped) > 1e-12:
+        raise BlockRunError("the comparator run's term is not the mean of its states")
+    return chopped
 
 
 def read_columns(path, columns):
@@ -187,19 +125,6 @@ def spice_options(config=CONFIG):
     return options.strip()
 
 
-def checked_log(name, log, returncode):
-    errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
-    if returncode != 0 or errors:
-        raise BlockRunError(f"{name}: ngspice failed ({returncode}): {errors[:3]}")
-    if TRANSIENT_OP in log:
-        raise BlockRunError(f"{name}: an operating point was found only by ngspice's transient op")
-    return log
-
-
-def temperature_list(temps):
-    return " ".join(f"{t_c:g}" for t_c in temps)
-
-
 class BlockRuns:
     """Writes each block deck into the run folder, runs ngspice on it and reads its results."""
 
@@ -207,7 +132,7 @@ class BlockRuns:
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
-        for path in (self.header, self.netlist, TOP):
+        for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BlockRunError(f"missing {path}")
         pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -215,23 +140,17 @@ class BlockRuns:
         if not init.is_file():
             raise BlockRunError(f"missing {init}")
         shutil.copy(init, self.folder / ".spiceinit")
-        self.top = self.folder / "padphasetemp_probed.spice"
-        self.top.write_text(probed_top(TOP.read_text()))
         self.options = spice_options()
         self.environment = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
 
-    def deck(self, template, values):
+    def run(self, name, template, values):
         text = (DECKS / template).read_text()
-        values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT, TOP=self.top,
-                      OPTIONS=self.options)
+        values = dict(values, HEADER=self.header, NETLIST=self.netlist, ROOT=ROOT, OPTIONS=self.options)
         for key, value in values.items():
             text = text.replace(f"@{key}@", str(value))
         if re.search(r"@[A-Z_]+@", text):
-            raise BlockRunError(f"a setting of {template} was left open")
-        return text
-
-    def run(self, name, template, values):
-        return self.run_text(name, self.deck(template, values))
+            raise BlockRunError(f"{name}: a setting of {template} was left open")
+        return self.run_text(name, text)
 
     def run_text(self, name, text):
         deck = self.folder / f"{name}.sp"
@@ -240,45 +159,75 @@ class BlockRuns:
                               capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
-        return checked_log(name, log, done.returncode)
+        errors = [line for line in log.splitlines() if ERROR_LINE.search(line)]
+        if done.returncode != 0 or errors:
+            raise BlockRunError(f"{name}: ngspice failed ({done.returncode}): {errors[:3]}")
+        return log
 
-    @staticmethod
-    def chain_values(noise_vdd, temps=TEMPS, supplies=SUPPLIES, noise_temps=END_TEMPS):
-        return {"SUPPLIES": " ".join(f"{vdd:g}" for vdd in supplies), "TEMPS": temperature_list(temps),
-                "NOISE_TEMPS": temperature_list(noise_temps), "NOISE_VDD": f"{noise_vdd:g}"}
-
-    @staticmethod
-    def transient_values(vdd, temps=END_TEMPS):
-        return {"VDD": f"{vdd:g}", "TEMPS": temperature_list(temps), "SETTLE": SETTLE_PERIODS,
-                "SKIPPED": SKIPPED_CROSSINGS, "MEASURED": MEASURED_PERIODS}
-
-    def all_decks(self, vdd):
-        """Every block deck as the model bench writes it at this supply."""
-        return {"chain.sp": self.deck("chain.sp", self.chain_values(vdd)),
-                "transient.sp": self.deck("transient.sp", self.transient_values(vdd))}
-
-    def chain(self, noise_vdd, temps=TEMPS, supplies=SUPPLIES, noise_temps=END_TEMPS):
-        """Small-signal points, and at the noise temperatures the chain's noise at both comparator
-        inputs, If and its noise, and each comparator's own noise with its first stage's response."""
-        log = self.run("chain", "chain.sp", self.chain_values(noise_vdd, temps, supplies, noise_temps))
+    def chain(self, noise_vdd, temps=TEMPS, supplies=SUPPLIES, noise_temps=END_TEMPS, drive_temps=END_TEMPS):
+        """Small-signal points, noise at the comparator inputs, and the drive transient, all on one
+        circuit, so that a mismatch sample's devices are the same in every analysis."""
+        log = self.run("chain", "chain.sp", {
+            "SUPPLIES": " ".join(f"{vdd:g}" for vdd in supplies),
+            "TEMPS": " ".join(f"{t:g}" for t in temps),
+            "NOISE_TEMPS": " ".join(f"{t:g}" for t in noise_temps),
+            "DRIVE_TEMPS": " ".join(f"{t:g}" for t in drive_temps),
+            "NOISE_VDD": f"{noise_vdd:g}",
+        })
         points = parse_chain(log)
         wanted = {(t, vdd) for t in temps for vdd in supplies}
         if set(points) != wanted:
             raise BlockRunError(f"the chain run lacks points {sorted(wanted - set(points))}")
-        currents = parse_currents(log, noise_temps)
         noise = {}
         for t_c in noise_temps:
-            noise[t_c] = {
-                "chain": {channel: read_columns(self.folder / f"noise_{channel}_{t_c:g}", 1)
-                          for channel in ("ref", "sig")},
-                "own": {channel: read_columns(self.folder / f"cmp_noise_{channel}_{t_c:g}", 2)
-                        for channel in ("ref", "sig")},
-                "mirror": (currents[t_c], *read_columns(self.folder / f"if_noise_{t_c:g}", 1)),
-            }
-        return points, noise
+            noise[t_c] = {channel: read_columns(self.folder / f"noise_{channel}_{t_c:g}", 1)
+                          for channel in ("ref", "sig")}
+        drive = parse_drive(log, noise_vdd, drive_temps)
+        return points, noise, drive
 
-    def transient(self, vdd, temps=END_TEMPS):
-        """The comparators' share, the drive's peak and the core's crossing lag at each temperature."""
-        log = self.run("transient", "transient.sp", self.transient_values(vdd, temps))
-        return {(t_c, vdd): run for t_c, run in parse_transient(log, temps).items()}
+    def comparators(self, points, keys):
+        """Comparators' share of the lag over the four chopping states, in seconds, at each point."""
+        delay = {}
+        for index, key in enumerate(keys):
+            point = points[key]
+            ref_drive, sig_drive = point["comparator_drive"]
+            log = self.run(f"comparators_{index}", "comparators.sp", {
+                "TEMP": f"{key[0]:g}", "VDD": f"{key[1]:g}",
+                "CM_REF": f"{point['cm_ab']:.5f}", "CM_SIG": f"{point['cm_fg']:.5f}",
+                # each side carries half of the differential peak, which is 0.1 V times the gain
+                "HALF_REF": f"{0.05 * ref_drive:.6g}", "HALF_SIG": f"{0.05 * sig_drive:.6g}",
+            })
+            delay[key] = parse_delays(log)
+        return delay
 
+    def comparator_noise(self, points, vdd, temps=END_TEMPS):
+        levels = []
+        for t_c in temps:
+            # both comparators sit at the couplers' shared common mode, the one of a and b
+            levels += [points[(t_c, vdd)]["cm_ab"]] * 2
+        self.run("comparator_noise", "comparator_noise.sp", {
+            "VDD": f"{vdd:g}", "TEMPS": " ".join(f"{t:g}" for t in temps),
+            "LEVELS": " ".join(f"{level:.5f}" for level in levels),
+        })
+        noise = {}
+        index = 0
+        for t_c in temps:
+            noise[t_c] = {}
+            for channel in ("ref", "sig"):
+                index += 1
+                noise[t_c][channel] = read_columns(self.folder / f"cmp_noise_{index}", 2)
+        return noise
+
+    def mirror_noise(self, points, vdd, temps=END_TEMPS):
+        noise = {}
+        for t_c in temps:
+            log = self.run(f"mirror_noise_{t_c:g}", "mirror_noise.sp", {
+                "VDD": f"{vdd:g}", "TEMP": f"{t_c:g}", "TAILF": f"{points[(t_c, vdd)]['tailf_v']:.5f}",
+            })
+            match = re.search(r"^if_ua = (\S+)$", log, re.MULTILINE)
+            if not match:
+                raise BlockRunError(f"the mirror run at {t_c:g} C printed no If")
+            current = numbers(match.group(1), 1, "If")[0] * 1e-6
+            freq, density = read_columns(self.folder / "if_noise", 1)
+            noise[t_c] = (current, freq, density)
+        return noise

@@ -169,30 +169,23 @@ class ChainModel:
     """Lag of the chain at each (temperature, supply) point of the block runs.
 
     point[(t_c, vdd)] holds drive and core, lists of (gain, phase rad) at k fref for k = 1 to 9,
-    with phase as ngspice's cph, and couplers, the phase in rad at fref of the reference coupler
-    from (a, b) to (ac, bc) and of the signal coupler from (f, g) to (fc, gc). transient[(t_c, vdd)]
-    holds the comparators' share of the lag in degrees (share), the drive's peak in V (drive_peak)
-    and the core's crossing lag in degrees (core_lag), at three temperatures of one supply.
+    with phase as ngspice's cph. delay[(t_c, vdd)] holds the mean of the rising and falling
+    delays of each comparator in seconds, ref and sig.
     """
 
-    def __init__(self, point, transient, harmonic_level_db=-50.0):
+    def __init__(self, point, delay, drive, harmonic_level_db=-50.0):
         if TRIM_POINT not in point:
             raise ValueError("the block runs lack the trim point, 27 C and 3.3 V")
         self.point = point
-        self.share = {key: run["share"] for key, run in transient.items()}
+        self.delay = delay
         self.amplitude_scale = 1.0
-        self.compression = self.swing_compression({key: run["drive_peak"] for key, run in transient.items()})
-        self.drive_scale = self.drive_lag_scale({key: run["core_lag"] for key, run in transient.items()})
+        self.compression = self.swing_compression({key: run["drive_peak"] for key, run in drive.items()})
+        self.drive_scale = self.drive_lag_scale({key: run["core_lag"] for key, run in drive.items()})
         self.harmonic_level = 10 ** (harmonic_level_db / 20)
         self.worst_phase = self.worst_harmonic_phases()
 
     def core_lag_deg(self, key):
         return -math.degrees(self.point[key]["core"][0][1])
-
-    def coupler_term_deg(self, key):
-        """Lag that the couplers add to the signal channel against the reference channel."""
-        ref_phase, sig_phase = self.point[key]["couplers"]
-        return -math.degrees(math.remainder(sig_phase - ref_phase, 2 * math.pi))
 
     def swing_compression(self, drive_peak):
         """Large-signal swing over the small-signal one at each temperature of the drive run, as
@@ -235,7 +228,7 @@ class ChainModel:
         return scale * drive_lag_deg(ratio, self.swing(key))
 
     def comparator_term_deg(self, key):
-        return share_at(self.share, key)
+        return 360 * F_REF * delay_at(self.delay, key)
 
     def harmonic_shift(self, key, k):
         return harmonic_vector(self.point[key]["drive"], self.point[key]["core"], k)
@@ -259,7 +252,6 @@ class ChainModel:
     def terms(self, key):
         return {
             "core": self.core_lag_deg(key),
-            "couplers": self.coupler_term_deg(key),
             "drive": self.drive_term_deg(key),
             "comparator": self.comparator_term_deg(key),
             "harmonics": self.harmonic_term_deg(key),
@@ -304,25 +296,25 @@ class ChainModel:
         return amplitudes
 
 
-def share_at(share, key):
-    """Comparator term at a point: the measured one, else the temperature fit at the transient's supply.
+def delay_at(delay, key):
+    """Comparator term at a point: the measured one, else the temperature fit at the corner's supply.
 
-    The transient runs at the corner's supply only, and the term is taken as the same at every
-    supply. The earlier comparator runs, with chopping, moved it by at most 0.002 deg between 3.0 V,
-    3.3 V and 3.6 V at 27 C at any corner; the transient has not been run at other supplies.
+    The comparator runs are made at the corner's supply only. With chopping the term moved by at
+    most 0.025 ns (0.002 deg) between 3.0 V, 3.3 V and 3.6 V at 27 C at any corner, so it is taken
+    as the same at every supply.
     """
-    if key in share:
-        return share[key]
+    if key in delay:
+        return delay[key]
     t_c, _ = key
-    by_temp = sorted((k[0], value) for k, value in share.items() if k[1] == corner_supply(share))
+    by_temp = sorted((k[0], value) for k, value in delay.items() if k[1] == corner_supply(delay))
     if len(by_temp) < 3:
-        raise ValueError("the transient needs three temperatures at one supply")
+        raise ValueError("the comparator runs need three temperatures at one supply")
     temps, values = zip(*by_temp)
     return float(np.polyval(np.polyfit(temps, values, 2), t_c))
 
 
-def corner_supply(share):
+def corner_supply(delay):
     counts = {}
-    for _, vdd in share:
+    for _, vdd in delay:
         counts[vdd] = counts.get(vdd, 0) + 1
     return max(counts, key=lambda vdd: (counts[vdd], -abs(vdd - 3.3)))

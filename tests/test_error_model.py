@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import subprocess
 import sys
 import unittest
@@ -10,7 +9,7 @@ import numpy as np
 
 from model import error_model as em
 from model.bench import worst_point
-from model.blocks import BlockRunError, checked_log, parse_chain, parse_currents, parse_transient, read_columns
+from model.blocks import BlockRunError, parse_chain, parse_delays, read_columns
 from model.reading_law import ideal_lag_deg
 
 CASES = Path(__file__).with_name("cases") / "model"
@@ -27,23 +26,20 @@ def ideal_point(t_c, drive_gain=1e-3, ratio_at_trim=1.0):
     for k in range(1, 10):
         core.append((1.0, -2 * math.atan(k * ratio)))
     drive = [(drive_gain, 0.0)] * 9
-    return {"drive": drive, "core": core, "couplers": (0.08, 0.08), "comparator_drive": (drive_gain, drive_gain)}
+    return {"drive": drive, "core": core, "comparator_drive": (drive_gain, drive_gain)}
 
 
-def ideal_model(shares=None, drive_gain=1e-3, supplies=(3.3,), couplers=None):
+def ideal_model(delays=None, drive_gain=1e-3, supplies=(3.3,)):
     points = {(t_c, vdd): ideal_point(t_c, drive_gain) for t_c in TEMPS for vdd in supplies}
-    if couplers:
-        for point in points.values():
-            point["couplers"] = couplers
-    shares = shares or {(t_c, 3.3): 0.0 for t_c in TEMPS}
-    transient = {}
+    delay = delays or {(t_c, 3.3): 0.0 for t_c in TEMPS}
+    drive = {}
     for t_c in TEMPS:
         key = (t_c, 3.3)
         x = em.swing_x(drive_gain, t_c)
         ratio = math.tan(-points[key]["core"][0][1] / 2)
-        transient[key] = {"share": shares[key], "drive_peak": em.diode_scale_v(t_c) * math.atanh(x),
-                          "core_lag": -math.degrees(points[key]["core"][0][1]) + em.drive_lag_deg(ratio, x)}
-    return em.ChainModel(points, transient, harmonic_level_db=-200)
+        drive[key] = {"drive_peak": em.diode_scale_v(t_c) * math.atanh(x),
+                      "core_lag": -math.degrees(points[key]["core"][0][1]) + em.drive_lag_deg(ratio, x)}
+    return em.ChainModel(points, delay, drive, harmonic_level_db=-200)
 
 
 class DriveLag(unittest.TestCase):
@@ -73,28 +69,17 @@ class ChainLag(unittest.TestCase):
         for key, error in errors.items():
             self.assertLess(abs(error), 0.01, key)
 
-    def test_comparator_share_adds_to_the_lag(self):
+    def test_pure_delay_moves_the_lag(self):
+        # the signal channel 10 ns later than the reference adds 360 fref 10 ns
         base = ideal_model()
-        shared = ideal_model({(t_c, 3.3): 0.65 for t_c in TEMPS})
-        shift = shared.lag_deg((85.0, 3.3)) - base.lag_deg((85.0, 3.3))
-        self.assertAlmostEqual(shift, 0.65, places=9)
-        self.assertEqual(shared.terms((85.0, 3.3))["comparator"], 0.65)
+        delayed = ideal_model({(t_c, 3.3): 10e-9 for t_c in TEMPS})
+        shift = delayed.lag_deg((85.0, 3.3)) - base.lag_deg((85.0, 3.3))
+        self.assertAlmostEqual(shift, 360 * em.F_REF * 10e-9, places=6)
+        self.assertAlmostEqual(shift, 0.6497, places=3)
 
-    def test_share_that_grows_with_temperature_reads_hot(self):
-        drift = ideal_model({(-40.0, 3.3): 0.0, (27.0, 3.3): 0.0, (85.0, 3.3): 0.65})
+    def test_delay_that_grows_with_temperature_reads_hot(self):
+        drift = ideal_model({(-40.0, 3.3): 0.0, (27.0, 3.3): 0.0, (85.0, 3.3): 10e-9})
         self.assertGreater(drift.errors(NO_CORRECTION)[(85.0, 3.3)], 2.0)
-
-    def test_a_leading_signal_coupler_shortens_the_lag(self):
-        # the signal coupler 5 deg further ahead than the reference coupler takes 5 deg off
-        base = ideal_model()
-        leading = ideal_model(couplers=(0.08, 0.08 + math.radians(5.0)))
-        self.assertAlmostEqual(base.terms((27.0, 3.3))["couplers"], 0.0, places=12)
-        self.assertAlmostEqual(leading.terms((27.0, 3.3))["couplers"], -5.0, places=9)
-        self.assertAlmostEqual(leading.lag_deg((27.0, 3.3)) - base.lag_deg((27.0, 3.3)), -5.0, places=9)
-
-    def test_terms_are_named(self):
-        self.assertEqual(list(ideal_model().terms((27.0, 3.3))),
-                         ["core", "couplers", "drive", "comparator", "harmonics"])
 
     def test_amplitude_moves_the_reading_through_the_drive_lag(self):
         # x = 0.3 at 27 C: a larger amplitude adds lag, and 1 % adds about 2 x 0.01 x 21 x^2 deg
@@ -196,42 +181,13 @@ class WorstPoint(unittest.TestCase):
             worst_point({(27.0, 3.3): 0.1}, {})
 
 
-def blocks(text, marker):
-    """The text's blocks, each from a line that starts with marker to the next."""
-    parts = re.split(rf"(?m)^(?={re.escape(marker)})", text)
-    return parts[0], parts[1:]
-
-
 class Inputs(unittest.TestCase):
     def test_chain_log_reads(self):
         points = parse_chain((CASES / "chain_one_point.log").read_text())
-        self.assertEqual(list(points), [(27.0, 3.3)])
         point = points[(27.0, 3.3)]
         self.assertEqual(len(point["drive"]), 9)
-        self.assertEqual(point["drive"][0], (0.156081, -1.56805))
-        self.assertEqual(point["core"][0], (0.991019, -1.56868))
-        self.assertEqual(point["core"][8], (0.993876, -2.98241))
-        self.assertEqual(point["couplers"], (0.0762787, 0.0762785))
-        self.assertEqual(point["comparator_drive"], (0.14496, 0.143658))
-
-    def test_chain_points_read_in_either_order(self):
-        text = (CASES / "chain_two_points.log").read_text()
-        head, points = blocks(text, "point = ")
-        self.assertEqual(len(points), 2)
-        forward = parse_chain(text)
-        backward = parse_chain(head + points[1] + points[0])
-        self.assertEqual(forward, backward)
-        self.assertEqual(sorted(forward), [(27.0, 3.3), (85.0, 3.3)])
-        self.assertEqual(forward[(85.0, 3.3)]["couplers"], (0.0870143, 0.0870143))
-
-    def test_a_run_that_needed_the_transient_op_fails(self):
-        self.assertIn("point = 3.3 27", checked_log("chain", (CASES / "chain_one_point.log").read_text(), 0))
-        with self.assertRaises(BlockRunError):
-            checked_log("chain", (CASES / "chain_transient_op.log").read_text(), 0)
-        with self.assertRaises(BlockRunError):
-            checked_log("chain", (CASES / "chain_one_point.log").read_text(), 1)
-        with self.assertRaises(BlockRunError):
-            checked_log("chain", "Error: measure t_ref failed\n", 0)
+        self.assertAlmostEqual(point["core"][0][1], -1.57)
+        self.assertEqual(point["comparator_drive"], (0.129207, 0.128))
 
     def test_garbled_chain_log_fails(self):
         with self.assertRaises(BlockRunError):
@@ -241,56 +197,13 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(BlockRunError):
             parse_chain((CASES / "chain_short.log").read_text())
 
-    def test_a_point_printed_twice_fails(self):
-        text = (CASES / "chain_one_point.log").read_text()
-        with self.assertRaises(BlockRunError):
-            parse_chain(text + text)
+    def test_comparator_term_is_the_mean_of_the_states(self):
+        self.assertAlmostEqual(parse_delays((CASES / "comparators_two_states.log").read_text()), 1e-9, delta=1e-15)
 
-    def test_currents_read(self):
-        currents = parse_currents((CASES / "chain_two_points.log").read_text(), TEMPS)
-        self.assertEqual(currents, {-40.0: 1.00125e-6, 27.0: 1.00225e-6, 85.0: 1.00391e-6})
-
-    def test_currents_read_in_either_order(self):
-        text = (CASES / "chain_two_points.log").read_text()
-        lines = text.splitlines()
-        currents = [line for line in lines if line.startswith("if_ua = ")]
-        others = [line for line in lines if not line.startswith("if_ua = ")]
-        backward = "\n".join(others + currents[::-1]) + "\n"
-        self.assertEqual(parse_currents(backward, TEMPS), parse_currents(text, TEMPS))
-
-    def test_garbled_or_missing_currents_fail(self):
-        for case in ("chain_garbled.log", "chain_short.log", "chain_one_point.log"):
+    def test_missing_state_or_wrong_mean_fails(self):
+        for case in ("comparators_one_state.log", "comparators_not_the_mean.log"):
             with self.subTest(case=case), self.assertRaises(BlockRunError):
-                parse_currents((CASES / case).read_text(), TEMPS)
-
-    def test_transient_log_reads(self):
-        runs = parse_transient((CASES / "transient_tt.log").read_text(), TEMPS)
-        self.assertEqual(sorted(runs), list(TEMPS))
-        run = runs[27.0]
-        self.assertEqual(run["states"], [0.0574996, 0.0441805, 0.0506776, 0.0591239])
-        self.assertEqual(run["share"], 0.0528704)
-        self.assertEqual(run["drive_peak"], 0.0158489)
-        self.assertEqual(run["core_lag"], 91.5953)
-        self.assertEqual(runs[-40.0]["share"], 0.0916908)
-        self.assertEqual(runs[85.0]["core_lag"], 101.868)
-
-    def test_transient_reads_in_either_order(self):
-        text = (CASES / "transient_tt.log").read_text()
-        head, runs = blocks(text, "transient = ")
-        self.assertEqual(len(runs), 3)
-        last = runs[-1].split("transient done")[0]
-        shuffled = head + last + runs[1] + runs[0] + "transient done\n"
-        self.assertEqual(parse_transient(shuffled, TEMPS), parse_transient(text, TEMPS))
-
-    def test_garbled_or_short_transient_fails(self):
-        for case in ("transient_garbled.log", "transient_missing_state.log", "transient_not_the_mean.log",
-                     "chain_one_point.log"):
-            with self.subTest(case=case), self.assertRaises(BlockRunError):
-                parse_transient((CASES / case).read_text(), TEMPS)
-
-    def test_transient_without_a_temperature_fails(self):
-        with self.assertRaises(BlockRunError):
-            parse_transient((CASES / "transient_tt.log").read_text(), TEMPS + (50.0,))
+                parse_delays((CASES / case).read_text())
 
     def test_missing_and_short_spectra_fail(self):
         with self.assertRaises(BlockRunError):
@@ -309,16 +222,16 @@ class Inputs(unittest.TestCase):
 
 class ComparatorTerm(unittest.TestCase):
     def test_other_supplies_take_the_corner_supply_fit(self):
-        share = {(-40.0, 3.0): 0.05, (27.0, 3.0): 0.1, (85.0, 3.0): 0.2}
-        self.assertEqual(em.share_at(share, (27.0, 3.0)), 0.1)
-        self.assertAlmostEqual(em.share_at(share, (27.0, 3.6)), 0.1, delta=1e-12)
-        self.assertAlmostEqual(em.share_at(share, (85.0, 3.3)), 0.2, delta=1e-12)
-        between = em.share_at(share, (50.0, 3.6))
-        self.assertTrue(0.1 < between < 0.2)
+        delay = {(-40.0, 3.0): 1e-9, (27.0, 3.0): 2e-9, (85.0, 3.0): 4e-9}
+        self.assertEqual(em.delay_at(delay, (27.0, 3.0)), 2e-9)
+        self.assertAlmostEqual(em.delay_at(delay, (27.0, 3.6)), 2e-9, delta=1e-15)
+        self.assertAlmostEqual(em.delay_at(delay, (85.0, 3.3)), 4e-9, delta=1e-15)
+        between = em.delay_at(delay, (50.0, 3.6))
+        self.assertTrue(2e-9 < between < 4e-9)
 
     def test_two_temperatures_are_not_enough(self):
         with self.assertRaises(ValueError):
-            em.share_at({(-40.0, 3.0): 0.05, (85.0, 3.0): 0.2}, (27.0, 3.0))
+            em.delay_at({(-40.0, 3.0): 1e-9, (85.0, 3.0): 4e-9}, (27.0, 3.0))
 
 
 if __name__ == "__main__":

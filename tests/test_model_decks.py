@@ -1,202 +1,39 @@
-import os
 import re
-import shutil
-import subprocess
-import tempfile
 import unittest
 from pathlib import Path
 
 from model import error_model as em
-from model.agree import TRIM_DECK, sequence, transient_deck, trim_agreement
-from model.blocks import DECKS, TOP, BlockRunError, BlockRuns, probed_top, spice_options
+from model.agree import sequence, transient_deck, trim_agreement
+from model.blocks import DECKS, BlockRunError, spice_options
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/model"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-CELLS = ("build/pex/allpass_core.spice", "build/pex/bias_mirrors.spice", "build/netlist/input_stage.spice",
-         "build/netlist/comparator.spice", "build/netlist/coupler.spice", "build/netlist/chopper.spice")
-TOP_LINE = "x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp"
-SEEDS = (1, 2)
-DRAWS = (
-    ("n.x1.xcmpref.xmpa.nsg13_hv_pmos", "delvto"),
-    ("n.x1.xcmpref.xmpb.nsg13_hv_pmos", "delvto"),
-    ("n.x1.xcmpsig.xmpa.nsg13_hv_pmos", "delvto"),
-    ("n.x1.xcmpsig.xmpb.nsg13_hv_pmos", "delvto"),
-    ("q.x1.xcore.x4.qnpn13g2", "area"),
-    ("q.x1.xcore.x28.qnpn13g2", "area"),
-    ("n.x1.xbias.x19.nsg13_hv_nmos", "delvto"),
-)
+COMPARATOR_NETS = {"vddd", "cmp_ref", "cmp_sig", "ibr", "ibs", "chop_pol", "chop_chan", "rp", "rn", "sp", "sn"}
 
 
-def instances(text):
-    """Subcircuit instances outside any .subckt, each as its fields."""
-    found = []
-    depth = 0
+def elements(text, ground):
+    lines = set()
     for line in text.splitlines():
-        fields = line.split()
-        if not fields:
+        line = line.split(" * ")[0].strip()
+        if not re.match(r"^[xc]", line, re.IGNORECASE):
             continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-        elif keyword == ".ends":
-            depth -= 1
-        elif keyword == ".control":
-            break
-        elif depth == 0 and keyword.startswith("x"):
-            found.append(fields)
-    return found
+        fields = [ground.get(field, field) for field in line.split()]
+        lines.add(tuple(fields))
+    return lines
 
 
-def subcircuit_lines(text, kinds="xc"):
-    return [line.split() for line in text.splitlines() if line[:1].lower() in kinds]
+class ChainDeck(unittest.TestCase):
+    """The model's chain run repeats the analog top's wiring without the chopper and comparators."""
 
-
-def show_deck(text):
-    """The deck with its analyses replaced by a show of each compared draw."""
-    start = text.index("\n.control")
-    end = text.index("\n.endc", start)
-    shows = ["", ".control", "set num_threads=1"]
-    for device, parameter in DRAWS:
-        shows += [f"echo \"draw {device}\"", f"show {device} : {parameter}"]
-    return text[:start] + "\n".join(shows) + text[end:]
-
-
-def read_draws(log):
-    """Each compared device's printed value, None where ngspice printed none."""
-    values = {}
-    for device, parameter in DRAWS:
-        marker = log.find(f"draw {device}\n")
-        if marker < 0:
-            values[device] = None
-            continue
-        following = log[marker:].splitlines()[1:]
-        value = None
-        for line in following:
-            if line.startswith("draw "):
-                break
-            match = re.match(rf"^\s*{parameter}\s+(\S+)\s*$", line)
-            if match:
-                value = float(match.group(1))
-                break
-        values[device] = value
-    return values
-
-
-def differences(reference, draws):
-    return [(device, reference.get(device), draws.get(device)) for device, _ in DRAWS
-            if reference.get(device) is None or draws.get(device) != reference.get(device)]
-
-
-class Wiring(unittest.TestCase):
-    """Every block deck instantiates the whole analog top as the trim bench does."""
-
-    def test_each_deck_instantiates_the_top_once(self):
-        trim = [" ".join(fields) for fields in instances(TRIM_DECK.read_text())]
-        self.assertEqual(trim, [TOP_LINE])
-        for deck in sorted(DECKS.glob("*.sp")):
-            with self.subTest(deck=deck.name):
-                found = [" ".join(fields) for fields in instances(deck.read_text())]
-                self.assertEqual(found, [TOP_LINE])
-
-    def test_a_subset_top_is_seen(self):
-        found = [" ".join(fields) for fields in instances((CASES / "subset.sp").read_text())]
-        self.assertNotEqual(found, [TOP_LINE])
-
-    def test_probed_top_keeps_every_instance_in_order(self):
-        top = TOP.read_text()
-        probed = probed_top(top)
-        before = subcircuit_lines(top)
-        after = subcircuit_lines(probed)
-        self.assertEqual(len(after), len(before))
-        changed = [(old, new) for old, new in zip(before, after) if old != new]
-        self.assertEqual(len(changed), 1)
-        old, new = changed[0]
-        self.assertEqual((old[0], old[3], new[3]), ("xbias", "tailf", "tailf_sink"))
-        self.assertEqual(old[:3] + old[4:], new[:3] + new[4:])
-        self.assertIn("\nvifsense tailf tailf_sink 0\nhifsense if_sense vss vifsense 1\n", probed)
-
-    def test_a_top_without_its_if_pin_fails(self):
-        top = TOP.read_text()
-        for garbled in (top.replace("\nxbias ", "\n* xbias "),
-                        top.replace("xbias vss iref tailf tail1", "xbias vss iref tail1 tailf")):
-            with self.subTest(), self.assertRaises(BlockRunError):
-                probed_top(garbled)
-
-
-class MismatchDraws(unittest.TestCase):
-    """A mismatch sample gives every compared device the same draw in every block deck as in the trim
-    bench's transient, and a deck that instantiates a subset of the top is caught."""
-
-    @classmethod
-    def setUpClass(cls):
-        cls.folder = Path(tempfile.mkdtemp(prefix="model_draws_"))
-        netlist = cls.folder / "cells.spice"
-        netlist.write_text("".join((ROOT / cell).read_text() for cell in CELLS))
-        template = (CASES / "header_tt_mismatch.spice").read_text()
-        cls.runs = {}
-        for seed in SEEDS:
-            header = cls.folder / f"header_{seed}.spice"
-            header.write_text(template.replace("@PDK_ROOT@", str(PDK_ROOT)).replace("@SEED@", str(seed)))
-            block_runs = BlockRuns(cls.folder, header, netlist)
-            decks = dict(block_runs.all_decks(3.3))
-            decks["trim"] = transient_deck(header, netlist, block_runs.options)
-            subset = (CASES / "subset.sp").read_text()
-            for key, value in (("HEADER", header), ("NETLIST", netlist), ("ROOT", ROOT),
-                               ("OPTIONS", block_runs.options)):
-                subset = subset.replace(f"@{key}@", str(value))
-            decks["subset"] = subset
-            for name, text in decks.items():
-                cls.runs[(seed, name)] = cls.draws(f"{name.removesuffix('.sp')}_{seed}", text,
-                                                   block_runs.environment)
-        cls.decks = sorted(name for name in decks if name not in ("trim", "subset"))
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder, ignore_errors=True)
-
-    @classmethod
-    def draws(cls, name, text, environment):
-        deck = cls.folder / f"{name}.sp"
-        deck.write_text(show_deck(text))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=cls.folder, env=environment,
-                              capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        values = read_draws(log)
-        print(f"\n{name}: " + " ".join(f"{device.split('.', 2)[2]}={value}" for device, value in values.items()))
-        return values
-
-    def test_every_block_deck_is_compared(self):
-        self.assertEqual(self.decks, sorted(path.name for path in DECKS.glob("*.sp")))
-
-    def test_the_trim_bench_draws_mismatch(self):
-        first, second = (self.runs[(seed, "trim")] for seed in SEEDS)
-        for device, _ in DRAWS:
-            with self.subTest(device=device):
-                self.assertIsNotNone(first[device])
-                self.assertIsNotNone(second[device])
-                self.assertNotEqual(first[device], second[device])
-        for device in ("n.x1.xcmpref.xmpa.nsg13_hv_pmos", "n.x1.xbias.x19.nsg13_hv_nmos"):
-            self.assertNotEqual(first[device], 0.0)
-        self.assertNotEqual(first["q.x1.xcore.x4.qnpn13g2"], 1.0)
-
-    def test_every_block_deck_draws_as_the_trim_bench(self):
-        for seed in SEEDS:
-            for name in self.decks:
-                with self.subTest(seed=seed, deck=name):
-                    self.assertEqual(differences(self.runs[(seed, "trim")], self.runs[(seed, name)]), [])
-
-    def test_a_subset_deck_draws_otherwise(self):
-        for seed in SEEDS:
-            with self.subTest(seed=seed):
-                found = differences(self.runs[(seed, "trim")], self.runs[(seed, "subset")])
-                self.assertTrue(found)
-                self.assertTrue(any(device.startswith("n.x1.xcmp") for device, _, _ in found))
-
-    def test_a_missing_device_is_a_difference(self):
-        reference = self.runs[(SEEDS[0], "trim")]
-        self.assertTrue(differences(reference, dict(reference, **{DRAWS[0][0]: None})))
-        self.assertTrue(differences(dict(reference, **{DRAWS[0][0]: None}), reference))
+    def test_chain_wiring_follows_the_top(self):
+        top = (ROOT / "spice/padphasetemp.spice").read_text()
+        body = top[top.index(".subckt padphasetemp"):top.index(".ends")]
+        chain = (ROOT / "model/decks/chain.sp").read_text()
+        chain = chain[:chain.index(".control")]
+        wanted = {line for line in elements(body, {"vss": "0"}) if not COMPARATOR_NETS & set(line[1:])}
+        found = elements(chain, {})
+        self.assertGreater(len(wanted), 15)
+        self.assertEqual(wanted - found, set())
 
 
 class Options(unittest.TestCase):

@@ -1,63 +1,68 @@
-model block run: the analog top's small-signal points at the harmonics of fref, noise at the comparator inputs, If's noise and each comparator's own noise at its trip point
+model block run: input stage, core and couplers, .ac at the harmonics of fref, .noise at the comparator inputs, and a transient of the drive
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/fref.spice
-.include @TOP@
 .option @OPTIONS@
-.csparam half_vddd = 'vddd / 2'
 
-* the trim bench's top and sources, with the chopper held in its landed state
+* the analog top's wiring without its comparators, whose high-gain input at a balanced operating
+* point would load the couplers in .ac; the comparators are a block run of their own
 vdd vdd 0 3.3
-vddd vddd 0 {vddd}
 iref vdd iref 1u
 vsrcp srcp 0 dc 1.65 ac 1 sin(1.65 0.1 {fref})
 vsrcn srcn 0 dc 1.65
 rsrcp srcp refp 10k
 rsrcn srcn refn 10k
-vchoppol pol_src 0 0
-vchopchan chan_src 0 0
-rchoppol pol_src chop_pol 1k
-rchopchan chan_src chop_chan 1k
-x1 vdd vddd 0 iref refp refn chop_pol chop_chan cmp_ref cmp_sig padphasetemp
-
-* sources that hold the comparator inputs for their own noise, switched in by 1 ohm: one swept
-* level for both plus inputs, each through its own series source, which is also its noise input
-vsweep fsweep 0 dc 1.5
-vtrimref frefp fsweep dc 0 ac 0
-vtrimsig fsigp fsweep dc 0 ac 0
-vfrefn frefn 0 dc 1.5
-vfsign fsign 0 dc 1.5
-rfrefp frefp x1.rp 1e15 noisy=0
-rfrefn frefn x1.rn 1e15 noisy=0
-rfsigp fsigp x1.sp 1e15 noisy=0
-rfsign fsign x1.sn 1e15 noisy=0
-
-* a nominal part's comparators sit exactly at balance, where the operating point converges slowly or
-* not at all (0 C), so 1 nA on each input holds them 9 mV apart
-ipushrp x1.rp 0 dc 1n
-ipushrn 0 x1.rn dc 1n
-ipushsp x1.sp 0 dc 1n
-ipushsn 0 x1.sn dc 1n
+xbias 0 iref tailf tail1 tailin rep ibr ibs ibuf bias_mirrors
+xinput vdd 0 refp refn a b tailin rep ibuf input_stage
+xcore vdd 0 a b f g tailf tail1 allpass_core
+xcplref 0 a b ac bc a b cm coupler
+xcplsig 0 f g fc gc a b cm coupler
+vibr ibr 0 1
+vibs ibs 0 1
+cwa a 0 10f
+cwb b 0 10f
+cwf f 0 10f
+cwg g 0 10f
+cwac ac 0 10f
+cwbc bc 0 10f
+cwfc fc 0 10f
+cwgc gc 0 10f
+cwcm cm 0 10f
+cwtailf tailf 0 10f
+cwtail1 tail1 0 10f
+cwtailin tailin 0 10f
+cwrep rep 0 10f
+cwibuf ibuf 0 10f
 
 .control
 set num_threads=1
 set supplies = ( @SUPPLIES@ )
 set temps = ( @TEMPS@ )
 set noise_temps = ( @NOISE_TEMPS@ )
+set drive_temps = ( @DRIVE_TEMPS@ )
 let f1 = fref
 let f9 = 9 * fref
-let half = half_vddd
-set half = "$&half"
 
-* supply and temperature altered in place at each point
+* sources and temperature are altered in place, never by alterparam and reset, so that a
+* mismatch sample keeps its devices at every point and in every analysis
 foreach supply $supplies
   alter vdd dc = $supply
   foreach t $temps
     option temp=$t
-    ac lin 9 $&f1 $&f9
+    op
+    let cm_ab = (v(a) + v(b)) / 2
+    let cm_fg = (v(f) + v(g)) / 2
+    let tail_f = v(tailf)
     echo "point = $supply $t"
-    let drive = v(x1.a) - v(x1.b)
-    let core = (v(x1.f) - v(x1.g)) / drive
+    echo "cm_ab = $&cm_ab"
+    echo "cm_fg = $&cm_fg"
+    echo "tailf_v = $&tail_f"
+
+    ac lin 9 $&f1 $&f9
+    let drive = v(a) - v(b)
+    let core = (v(f) - v(g)) / drive
+    let cmp_ref = v(ac) - v(bc)
+    let cmp_sig = v(fc) - v(gc)
     let k = 0
     while k < 9
       let dm = mag(drive[k])
@@ -67,102 +72,63 @@ foreach supply $supplies
       echo "harmonic = $&k $&dm $&dp $&cm $&cp"
       let k = k + 1
     end
-    let ref_coupler = cph((v(x1.ac) - v(x1.bc)) / drive)
-    let sig_coupler = cph((v(x1.fc) - v(x1.gc)) / (v(x1.f) - v(x1.g)))
-    let ref_phase = ref_coupler[0]
-    let sig_phase = sig_coupler[0]
-    echo "couplers = $&ref_phase $&sig_phase"
-    let ref_in = mag(v(x1.rp) - v(x1.rn))
-    let sig_in = mag(v(x1.sp) - v(x1.sn))
-    let ref_drive = ref_in[0]
-    let sig_drive = sig_in[0]
-    echo "comparator_drive = $&ref_drive $&sig_drive"
+    let ref_in = mag(cmp_ref[0])
+    let sig_in = mag(cmp_sig[0])
+    echo "comparator_drive = $&ref_in $&sig_in"
     setplot const
   end
 end
 
-* the noise runs take gmin at 1e-10: with ngspice's 1e-12 their operating points at 27 C do not
-* converge in tt sample 1, where the .ac points do, and it moves the couplers' common mode by 1 mV
+* noise at each comparator's input from the input stage, core and couplers, at the corner's supply
 alter vdd dc = @NOISE_VDD@
-option gmin=1e-10
 foreach t $noise_temps
   option temp=$t
-
-  * chain noise at each comparator's input
-  noise v(x1.rp, x1.rn) vsrcp dec 20 1k 100meg
+  noise v(ac, bc) vsrcp dec 20 1k 100meg
   setplot previous
   wrdata noise_ref_$t onoise_spectrum
   setplot const
-  noise v(x1.sp, x1.sn) vsrcp dec 20 1k 100meg
+  noise v(fc, gc) vsrcp dec 20 1k 100meg
   setplot previous
   wrdata noise_sig_$t onoise_spectrum
   setplot const
+end
 
-  * If, and the couplers' common mode for the comparators' minus inputs
-  op
-  let if_ua = v(x1.if_sense) * 1e6
-  echo "if_ua = $t $&if_ua"
-  let level = v(x1.cm)
-  set level = "$&level"
-  noise v(x1.if_sense) vsrcp dec 10 1 10meg
-  setplot previous
-  wrdata if_noise_$t onoise_spectrum
+* large-signal swing at the core's input and the zero-crossing lag of its output, periods 4 and 5
+* the dc offsets of input and output are taken off first, as the couplers do for the comparators,
+* because an offset meets the drive's even harmonics and moves the mean of the two edges
+let period = 1 / fref
+let t_stop = 7 * period
+let t_from = 3 * period
+foreach t $drive_temps
+  option temp=$t
+  tran 10n $&t_stop
+  let raw_in = v(a) - v(b)
+  let raw_out = v(f) - v(g)
+  meas tran high max raw_in from=$&t_from to=$&t_stop
+  meas tran low min raw_in from=$&t_from to=$&t_stop
+  meas tran offset_in avg raw_in from=$&t_from to=$&t_stop
+  meas tran offset_out avg raw_out from=$&t_from to=$&t_stop
+  let swing = raw_in - offset_in
+  let core_out = raw_out - offset_out
+  let peak = (high - low) / 2
+  echo "drive_peak = $t $&peak"
+  let lag_sum = 0
+  foreach k 4 5
+    foreach edge rise fall
+      let t_in = -1
+      let t_out = -1
+      meas tran t_in when swing=0 $edge=$k
+      meas tran t_out when core_out=0 $edge=1 td=$&t_in
+      if t_in < 0 or t_out < 0
+        echo "chain: crossing $edge $k missing at $t C"
+        quit 1
+      end
+      let lag_sum = lag_sum + (t_out - t_in) * fref * 360
+    end
+  end
+  let core_lag = lag_sum / 4
+  echo "core_lag = $t $&core_lag"
   setplot const
-
-  * both comparators held at their trip points, found coarse and then fine in one sweep with the
-  * signal comparator's plus input shifted by the difference of the coarse ones; the ota node's
-  * noise is referred to the plus input
-  alter vfrefn dc = $level
-  alter vfsign dc = $level
-  alter vtrimref dc = 0
-  alter vtrimsig dc = 0
-  alter rfrefp resistance = 1
-  alter rfrefn resistance = 1
-  alter rfsigp resistance = 1
-  alter rfsign resistance = 1
-  let low = $level - 0.02
-  let high = $level + 0.02
-  dc vsweep $&low $&high 0.5m
-  let trip_ref = -1
-  let trip_sig = -1
-  meas dc trip_ref when v(cmp_ref)=$half
-  meas dc trip_sig when v(cmp_sig)=$half
-  if trip_ref < 0 or trip_sig < 0
-    echo "chain: no trip point of a comparator at $t C"
-    quit 1
-  end
-  let shift = trip_sig - trip_ref
-  set shift = "$&shift"
-  alter vtrimsig dc = $shift
-  let low = trip_ref - 0.75m
-  let high = trip_ref + 0.75m
-  dc vsweep $&low $&high 25u
-  let trip_ref = -1
-  let trip_sig = -1
-  meas dc trip_ref when v(cmp_ref)=$half
-  meas dc trip_sig when v(cmp_sig)=$half
-  if trip_ref < 0 or trip_sig < 0
-    echo "chain: no fine trip point of a comparator at $t C"
-    quit 1
-  end
-  let shift = $shift + trip_sig - trip_ref
-  set trip = "$&trip_ref"
-  set shift = "$&shift"
-  alter vsweep dc = $trip
-  alter vtrimsig dc = $shift
-  foreach channel ref sig
-    alter @vtrim{$channel}[acmag] = 1
-    noise v(x1.xcmp{$channel}.ota) vtrim{$channel} dec 20 1k 100meg
-    setplot previous
-    let gain = onoise_spectrum / inoise_spectrum
-    wrdata cmp_noise_{$channel}_$t inoise_spectrum gain
-    setplot const
-    alter @vtrim{$channel}[acmag] = 0
-  end
-  alter rfrefp resistance = 1e15
-  alter rfrefn resistance = 1e15
-  alter rfsigp resistance = 1e15
-  alter rfsign resistance = 1e15
 end
 echo "chain done"
 .endc

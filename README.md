@@ -50,7 +50,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | 6bb8237 | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.38 ns | 0.38 ns (tt); 0.63 ns to 0.68 ns at three crossings | comparator | schematic | 2fd5b16 | met at the corners, open at the crossings |
 
-Five planted faults are caught in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (model_agreement) and layout_quad_unit (apcore's LVS). The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make trim-samples`` gives the trim bench's 20 samples at every corner (doc/trim_samples.rst).
+Five planted faults are caught in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (trim_error_nominal, the model's error after trim of the nominal part) and layout_quad_unit (apcore's LVS). The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make mismatch-corners`` runs the model bench with the transistor chain beside 20 samples at slow_cold and fast_hot and writes their table beside CI's tt samples (doc/mismatch_samples.rst).
 
 The model bench prints the error after trim at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C at 3.0 V, 3.3 V and 3.6 V, and the agree bench compares the model's lag with a transient of the whole analog chain in its four chopping states at -40 C, 27 C and 85 C at the corner's supply. Open items, each with its reason and best figure, are in signoff/pending, which CI prints.
 
@@ -61,13 +61,13 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make` | netlists the leaf cells, compiles phase_acc for d_cosim, draws the core and extracts it | 1 minute |
-| `make sim` | runs the whole circuit with phase_acc driving the chopper at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 8 minutes, silent until the end |
+| `make sim` | runs the whole circuit with phase_acc driving the chopper at tt and 27 C (`make sim TEMP=85` at another temperature) and prints the lag (phase_deg) and the reading law's temperature (reading_c) with the typical design's trim reading (trim_lag_deg, the law fit's lag at 27 C) | 2 minutes, silent until the end |
 | `make logic-tb` | runs the self-checking phase_acc testbench in Icarus | 1 minute |
 | `make flow` | runs phase_acc through the kit's OpenROAD flow in build/flow up to the routed design; the flow's own `make lvs` fails as installed and is not run | 3 minutes |
 | `make law-fit` | fits the reading law's correction on the typical design | 6 minutes |
 | `make harmonics` | runs each source harmonic alone at four phases and writes doc/harmonics.rst and benches/harmonics_worst.inc | 7 minutes, timed before every deck ran on one ngspice thread |
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
-| `make trim-samples` | runs the trim bench with 20 mismatch samples at tt, slow_cold and fast_hot and writes doc/trim_samples.rst | 40 minutes, 173 processor-minutes |
+| `make mismatch-corners` | runs the model bench with the transistor chain beside 20 mismatch samples at slow_cold and fast_hot, and writes doc/mismatch_samples.rst with CI's tt samples | MISMATCH_TIME |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
 | `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 28 minutes and 185 processor-minutes (user plus system) for the whole of `.ci/run` on a clean clone of commit 26a7d9b, most of it in signoff run |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
