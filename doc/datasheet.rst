@@ -356,7 +356,7 @@ The lag at temperature T and supply V is the sum of four terms::
 
 phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the comparators' share after chopping: the mean over the channel states of the delay at the signal channel's swing less the delay at the reference channel's, each delay the mean of a rising and a falling edge. A polarity exchange shows a comparator its pure sine half a period later, so the model's polarity states repeat its channel states, and the asymmetry of the real waves that the polarity exchange removes is not in the model. The supply moves this share by at most 0.025 ns (0.002 deg) at 27 C at any corner, so it is taken from the corner's supply at every supply. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
 
-A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, so its devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing.
+A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, so its devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing. The landed model agrees with the transistor chain within 0.219 deg of lag and 0.332 C after trim over the 20 tt samples (CI run of commit 0ab732b; doc/mismatch_samples.rst).
 
 The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
 
@@ -376,7 +376,7 @@ The psr bench's vddd shift is the difference of two such points 0.24 V apart, an
 Results
 -------
 
-Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff sim`` runs on 2026-12-26 of the commits that the README's results table names for each row, and the core, layout-rule and comparator rows from the clean-clone CI run of commit 2fd5b16 on 2026-12-25, whose blocks chopping did not change. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
+Each row holds at every corner except vddd_shift at slow_cold, which is open: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff sim`` runs on 2026-12-26 of the commits that the README's results table names for each row, and the core, layout-rule and comparator rows from the clean-clone CI run of commit 2fd5b16 on 2026-12-25, whose blocks chopping did not change. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +397,7 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
    * - function (deg)
      - at most 10
      - 1.68
-     - 5.98
+     - 6.01
      - 3.85
      - top, extracted core
    * - supply_current (uA)
@@ -408,15 +408,15 @@ Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, w
      - top, extracted core
    * - supply_shift (C/V)
      - at most 0.5
-     - 0.088
-     - 0.009
-     - 0.067
+     - 0.070
+     - 0.039
+     - 0.042
      - psr, extracted core
    * - vddd_shift (C/V, own)
      - at most 0.5
-     - 0.288
-     - 0.461
-     - 0.169
+     - 0.177
+     - 0.606 (open; 0.496 from 45-period transients)
+     - 0.245
      - psr, extracted core
    * - phase_slope (deg/K)
      - at least 0.15

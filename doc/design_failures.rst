@@ -182,12 +182,12 @@ Mismatch samples that find no operating point
 
 The trim bench found no operating point for fast_hot sample 11 at 27 C: ngspice's gmin stepping, source stepping and its 10 us transient all failed, and the error line voided the run. With the trim bench's own sources the same failure came for seed 1 at 27 C in a short whole-chain deck, so it follows the solver's path more than the part. The trim and psr benches now start every operating point with gmin stepping (noopiter) and fall back on a 200 us transient, which lands within 0.57 mV of the plain operating point on every node where both exist (20 samples at fast_hot and tt, 10 at slow_cold). ngspice's default 10 us fallback, which the model's decks refuse, ends without an error at a wrong state (tt sample 20: cmp_ref 1.2 V off and f - g 16 mV against 3.3 mV). A supply ramp with uic needs about 138 us to settle within 1 mV, and a .nodeset on 20 nodes that mended sample 11 sent seed 1 at -40 C to the wrong state.
 
-Error model's transient for the comparator term
------------------------------------------------
+One-part model
+--------------
 
-The model's comparator term now comes from a short transient of the whole analog top stepped through the four states. With 2 periods of settling and one measured period a state its share reads within 0.013 deg of the trim bench's for the nominal part and samples 1 and 2 at tt. Passing over one period after each toggle brings it within 0.0033 deg, but the model bench then takes 108 s of processor time a run against 44 s before the one-part decks, and 63 model runs are in CI, so the shorter sequence is kept. A second measure was tried against the same references: settling 1 period and passing over one (0.012 deg in sample 2 at -40 C). With the comparators present in the .ac, their inputs and the chopper load the couplers: the core's phase at f_ref moved by -0.105 deg at -40 C to -0.143 deg at 85 C, and the comparators' drive fell by 3.5 % to 4.1 % against the earlier deck without them, as the trim bench's transient sees it.
+The model's comparator, comparator-noise and mirror-noise decks hold subsets of the analog top, so a seed draws other devices in them than in the transistor chain. A version was built in which every model deck instantiates the whole top in the trim bench's order, checked by printing the draws of both comparators' input devices, two core npns and an If mirror device from every deck and from the trim bench for two seeds. Its comparator term was the comparators' share of the lag, each state's comparator lag less the coupler outputs' own lag, from a short transient of the part stepped through the four states (2 settling periods and one period a state, within 0.013 deg of the trim bench's share for the nominal part and samples 1 and 2 at tt), and the couplers' phase difference came from the .ac. For the nominal part at tt it agreed with the transistor chain within 0.053 deg, against 0.168 deg before. In CI (commit 7603cba, stopped before the end) it agreed only within 0.90 deg in the 9 tt samples that ran (sample 17; sample 10 0.59 deg), and its error after trim differed from the transistor chain's by up to 1.55 C. At slow_cold 7 of the 15 samples that ran read above 2 C after trim, where the transistor chain's samples read within 1.94 C with the earlier measure, and sample 17 read 61 C, because its comparators took a wrong operating point that the short transient did not reveal. The model bench also took 108 s of processor time a run against 44 s. With the comparators in the .ac, their inputs and the chopper load the couplers, which moved the core's phase by -0.105 deg to -0.143 deg and the comparators' drive by -3.5 % to -4.1 %. The landed model, whose comparator deck holds a subset of the top, agreed on the same 20 tt samples within 0.219 deg and 0.332 C (CI run of commit 0ab732b), so the version was taken out and the model keeps its landed decks. Where the short transient's share goes wrong in a sample, and whether the slow_cold errors are the model's or the part's, was not found.
 
 Processor time of CI
 --------------------
 
-The aim of 150 processor-minutes for .ci/run was not reached. Three attempts to make the transistor benches cheaper without easing a row were measured: steps of 20 ns and 40 ns in place of 10 ns cut the trim bench's time by 1.4 and 1.8 times but moved the mean lag at tt, 27 C, by +0.008 deg and +0.03 deg; ngspice's KLU solver took 57 s against 64 s on the same 29-period transient; and the model's transient was cut from 12 to 9 periods a temperature (entry above). What was saved: the startup bench's steps and lengths (about half its time), the top bench's clock (a sixth), the coupler fault aimed at the model's nominal row at three corners in place of the agreement's transistor runs, the supply points that repeat p27 at slow_cold and fast_hot, and the psr amplitude case at tt only. What the measure as a reading counts, the one-part model and the agreement with the transistor chain beside each of 20 samples cost more than that saved. The processor time of each simulation on this machine also grows with the machine's load, up to twice for the same run, so CI runs at most four simulations at once.
+The aim of 150 processor-minutes for .ci/run was not reached. Three attempts to make the transistor benches cheaper without easing a row were measured: steps of 20 ns and 40 ns in place of 10 ns cut the trim bench's time by 1.4 and 1.8 times but moved the mean lag at tt, 27 C, by +0.008 deg and +0.03 deg; ngspice's KLU solver took 57 s against 64 s on the same 29-period transient; and the one-part model's transient was cut from 12 to 9 periods a temperature (entry above). What was saved: the startup bench's steps and lengths (about half its time), the top bench's clock (a sixth), the coupler fault aimed at the model's nominal row at three corners in place of the agreement's transistor runs, the supply points that repeat p27 at slow_cold and fast_hot, and the psr amplitude case at tt only. What the measure as a reading counts and the transistor chain beside each of the 20 tt model samples cost more than that saved. The processor time of each simulation on this machine also grows with the machine's load, up to twice for the same run, so CI runs at most four simulations at once.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the requirements, a second set of cases was raised later against the same plan, and a third review of the landed design led to comparator chopping (cases T1 to P5), and a fourth to benches that measure as a reading counts and a model whose samples are one part (T2, P2, V2, V3, V5). The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
+The plan was reviewed before design work by reading it against the requirements, a second set of cases was raised later against the same plan, and a third review of the landed design led to comparator chopping (cases T1 to P5), and a fourth to benches that measure as a reading counts and to the model's agreement sample by sample (T2, P2, V2, V3, V5). The table keeps each failing case with its severity, the fix taken, and the bench and row that cover it. A figure in the failing-case column is the one that raised the case, on the circuit of that time; a figure in the fix and coverage columns is from the clean-clone CI run of commit 2fd5b16 on 2026-12-25 (allpass_core and bias_mirrors extracted, the rest schematic) unless another run is named beside it. A case whose part is not built yet names that part, and the part stands in the open items (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +198,14 @@ The plan was reviewed before design work by reading it against the requirements,
      - The couplers share one common mode (T5), and vddd has a row of its own.
      - Row vddd_shift at every corner.
    * - T2
-     - The error model's mismatch samples were not one part: its comparator deck held only the couplers and comparators, so a seed landed on other devices than in the trim bench, and drove them with pure sines and ideal bias currents. Over 20 samples at tt the model and the transistors correlated at +0.28 and +0.22 at -40 C and 85 C.
+     - The error model's mismatch samples are not one part: its comparator deck holds only the couplers and comparators, so a seed lands on other devices than in the trim bench, and drives them with pure sines and ideal bias currents. Over 20 samples at tt the model and the transistors correlated at +0.28 and +0.22 at -40 C and 85 C.
      - serious
-     - Every model deck instantiates the whole analog top in the trim bench's order, so each device has the trim bench's draw for the same seed. The comparators' share of the lag comes from a short transient of that part stepped through the four chopping states, and the couplers' phase difference from the .ac. At tt the agree bench's nominal figure fell from 0.168 deg to 0.053 deg (helper run before CI, 0.039 deg with the agreement's measure).
-     - Unit test of the draws (every model deck against the trim bench's, two seeds, a subset deck rejected). Rows model_agreement_mismatch and trim_agreement_mismatch (model bench, 20 samples at tt). ``make mismatch-corners`` at slow_cold and fast_hot.
+     - Not closed. The transistor chain now runs beside each of the 20 tt model samples, so the disagreement is measured in CI. The landed model agrees with it within 0.219 deg and 0.332 C after trim over the 20 samples (CI run of commit 0ab732b). A model whose every deck instantiated the whole top, with the comparators' share from a short transient of the part, agreed within 0.053 deg for the nominal part at tt but not in the samples (up to 0.90 deg, design failures), and was taken out.
+     - Rows model_agreement_mismatch and trim_agreement_mismatch (model bench, 20 samples at tt), both open. ``make mismatch-corners`` at slow_cold and fast_hot, not run yet.
    * - P2
      - A comparator run that holds the whole chain costs 50 s to 80 s a point, far more over 63 model runs than CI can take.
      - serious
-     - The comparator term comes from one transient a temperature of 2 settling periods and one period a state, within 0.013 deg of the trim bench's share (design failures). The model bench takes about 100 s of processor time a run against 44 s before. The transistor chain beside each sample runs in the model bench's own tt sample runs, with one period a state after phase_acc's blanking, so the model is not run twice.
+     - The short transient of the one-part model took 2 settling periods and one period a state at each end temperature, and the model bench then took 108 s a run against 44 s. The transistor chain beside each tt sample runs in the model bench's own sample runs, with one period a state after phase_acc's blanking, so the model is not run twice.
      - Processor time of .ci/run (README), design failures.
    * - V2
      - The trim and psr benches read one period a state, the first after 4 blanked periods, with toggles 0.4 us after the signal wave's crossing, and carried a toggle's residue that a reading averages away: 1.36 C/V of vddd shift in a tt sample against 0.19 C/V over 4 periods a state.

@@ -1,7 +1,7 @@
 Error after trim with mismatch
 ==============================
 
-Each mismatch sample is one part: the model bench's block runs instantiate the whole analog top in the trim bench's order, so every device has the same draw in the model and in the transistor chain (datasheet, error model). On every sample at tt the model bench also runs the transistor chain, allpass_core and bias_mirrors extracted and the rest as schematics, in the four chopping states at -40 C, 27 C and 85 C at the corner's supply, and reads its lag through the reading law after a trim at 27 C and 3.3 V. The transistor chain there reads one period a state after phase_acc's 4 blanked periods, a shortcut that stays within about 0.02 deg of a reading's four-state mean, against 0.001 deg for the trim bench's own window (datasheet, how the benches read the lag). The table gives each sample's error at both ends on the transistors and in the model, the transistors' largest error after trim (row trim_error_mismatch), the largest lag difference between model and transistors over the three temperatures (row model_agreement_mismatch) and the largest difference of the two errors after trim at the two ends (row trim_agreement_mismatch). CI runs the tt samples; ``make mismatch-corners`` runs slow_cold and fast_hot. A sample whose run stopped has no figures and is listed with its last line.
+On every mismatch sample at tt the model bench runs the transistor chain beside the error model: the whole analog chain, allpass_core and bias_mirrors extracted and the rest as schematics, in the four chopping states at -40 C, 27 C and 85 C at the corner's supply, its lag read through the reading law after a trim at 27 C and 3.3 V. The transistor chain reads one period a state after phase_acc's 4 blanked periods, a shortcut within about 0.02 deg of a reading's four-state mean (datasheet, reading the lag on the transistors). The model's chain deck draws the same devices as the transistor chain for a seed, but its comparator and noise decks draw others, so a sample of the model is not yet the same part (open item). The table gives each sample's error at both ends on the transistors and in the model, the transistors' largest error after trim (row trim_error_mismatch), the largest lag difference between model and transistors over the three temperatures (row model_agreement_mismatch) and the largest difference of the two errors after trim at the two ends (row trim_agreement_mismatch). CI runs the tt samples; ``make mismatch-corners`` runs slow_cold and fast_hot. A sample whose run stopped has no figures and is listed with its last line.
 
 .. samples
 

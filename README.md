@@ -17,18 +17,18 @@ Every row of the specification's limits and the project's own rows (own), with i
 
 | Row | Limit | Typical | Worst (corner) | Bench | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| function_typ | 88 to 92 deg | 91.68 deg | | top | extracted core | 7bbbb0a | met |
-| function | at most 10 deg | 1.68 deg | 5.98 deg (slow_cold) | top | extracted core | 7bbbb0a | met |
-| supply_current | at most 20 uA | 12.93 uA | 14.18 uA (fast_hot) | top | extracted core | 7bbbb0a | met |
-| supply_shift | at most 0.5 C/V | 0.088 C/V | 0.088 C/V (tt) | psr | extracted core | d1ab032 | met |
-| vddd_shift (own) | at most 0.5 C/V | 0.288 C/V | 0.461 C/V (slow_cold) | psr | extracted core | d1ab032 | met |
+| function_typ | 88 to 92 deg | 91.68 deg | | top | extracted core | 0ab732b | met |
+| function | at most 10 deg | 1.68 deg | 6.01 deg (slow_cold) | top | extracted core | 0ab732b | met |
+| supply_current | at most 20 uA | 12.93 uA | 14.18 uA (fast_hot) | top | extracted core | 0ab732b | met |
+| supply_shift | at most 0.5 C/V | 0.070 C/V | 0.070 C/V (tt) | psr | extracted core | 0ab732b | met |
+| vddd_shift (own) | at most 0.5 C/V | 0.177 C/V | 0.606 C/V (slow_cold); 0.496 C/V there from 45-period transients | psr | extracted core | 0ab732b | open |
 | phase_slope | at least 0.15 deg/K | 0.207 deg/K | 0.203 deg/K (fast_hot) | ac | extracted core | 6bb8237 | met |
 | gain_high | at most 1 dB | -0.005 dB | -0.005 dB (tt) | ac | extracted core | 6bb8237 | met |
 | gain_low | at least -1 dB | -0.193 dB | -0.294 dB (slow_cold) | ac | extracted core | 6bb8237 | met |
 | npn_vce | at most 1.6 V | 0.95 V | 1.08 V (slow_cold) | dc | extracted core | 6bb8237 | met |
 | headroom | at least 0.25 V | 0.32 V | 0.30 V (fast_hot), 0.35 V at slow_cold | dc | extracted core | 6bb8237 | met |
 | landed_state_function (own) | at most 10 deg | 1.65 deg | 5.88 deg (slow_cold) | dc | extracted core | 26a7d9b | met |
-| startup_vce | at most 1.6 V | 1.29 V | 1.36 V (fast_hot) | startup | extracted core | 6bb8237 | met |
+| startup_vce | at most 1.6 V | 1.29 V | 1.36 V (fast_hot) | startup | extracted core | 0ab732b | met |
 | trim_error | at most 2 C, 20 samples at each corner | 0.18 C | 1.93 C (fast_hot, sample 8); nominal 1.35 C at slow_cold and fast_hot | model | model | 7bbbb0a | met |
 | trim_error_stretch | at most 1 C | | 1.93 C (fast_hot, sample 8) | model | model | 7bbbb0a | missed (stretch) |
 | resolution | at most 0.2 C rms | 0.160 C rms | 0.183 C rms (slow_cold) | model | model, from .noise | 7bbbb0a | met |
@@ -43,14 +43,18 @@ Every row of the specification's limits and the project's own rows (own), with i
 | wide_metal_spacing_core, _mirrors (apcore, own) | 0 | 0, 0 | | rules_core, rules_mirrors | layout | 2fd5b16 | met |
 | trim_error_transistors (own) | at most 2 C | 0.10 C | 1.29 C (slow_cold), 1.19 C at fast_hot | trim | extracted core, harmonics at -50 dBc | d1ab032 | met |
 | trim_error_transistors_stretch (own) | at most 1 C | 0.10 C | 1.29 C (slow_cold) | trim | extracted core | d1ab032 | missed (stretch) |
-| trim_error_mismatch (own) | at most 2 C, 20 samples at tt | 0.04 C nominal | 0.43 C (sample 8) | trim | extracted core | d1ab032 | met |
-| trim_error_mismatch_stretch (own) | at most 1 C | | 0.43 C (sample 8) | trim | extracted core | d1ab032 | met |
+| trim_error_mismatch (own) | at most 2 C, 20 samples at tt | 0.08 C nominal (agree) | 0.49 C (sample 8) | model, transistor chain beside each sample | extracted core, one period a state | 0ab732b | met |
+| trim_error_mismatch_stretch (own) | at most 1 C | | 0.49 C (sample 8) | model, transistor chain beside each sample | extracted core, one period a state | 0ab732b | met |
+| model_agreement_mismatch (own) | at most 0.2 deg, 20 samples at tt | | 0.219 deg (sample 11), 5 samples above | model, transistor chain beside each sample | model against extracted core | 0ab732b | open |
+| trim_agreement_mismatch (own) | at most 0.25 C, 20 samples at tt | | 0.332 C (sample 2), 1 sample above | model, transistor chain beside each sample | model against extracted core | 0ab732b | open |
 | harmonics_worst_phase (own) | at most 2 C | 0.10 C | 1.29 C (slow_cold) | trim | extracted core | d1ab032 | met |
-| reference_step_vce (own) | at most 1.6 V | 1.13 V | 1.26 V (slow_cold) | startup | extracted core | 6bb8237 | met |
+| reference_step_vce (own) | at most 1.6 V | 1.13 V | 1.26 V (slow_cold) | startup | extracted core | 0ab732b | met |
 | if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | 6bb8237 | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.38 ns | 0.38 ns (tt); 0.63 ns to 0.68 ns at three crossings | comparator | schematic | 2fd5b16 | met at the corners, open at the crossings |
 
 Five planted faults are caught in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (trim_error_nominal, the model's error after trim of the nominal part) and layout_quad_unit (apcore's LVS). The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make mismatch-corners`` runs the model bench with the transistor chain beside 20 samples at slow_cold and fast_hot and writes their table beside CI's tt samples (doc/mismatch_samples.rst).
+
+The trim and psr benches place each chopping toggle where phase_acc places it, 33 ns after the lagging comparator's rise, and read periods 8 and 9 of each state, which stand for a reading's 41 counted periods within 0.005 deg in the four cases checked against transients of 45 periods a state (datasheet, reading the lag on the transistors). The agree bench and the transistor chain beside the model's tt samples read one period a state after phase_acc's blanking, within about 0.02 deg of a reading. The model's mismatch samples are not yet one part with the transistor chain's, so the rows that compare them sample by sample are open (signoff/pending).
 
 The model bench prints the error after trim at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C at 3.0 V, 3.3 V and 3.6 V, and the agree bench compares the model's lag with a transient of the whole analog chain in its four chopping states at -40 C, 27 C and 85 C at the corner's supply. Open items, each with its reason and best figure, are in signoff/pending, which CI prints.
 
