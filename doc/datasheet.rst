@@ -356,7 +356,7 @@ The lag at temperature T and supply V is the sum of four terms::
 
 phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the comparators' share after chopping: the mean over the channel states of the delay at the signal channel's swing less the delay at the reference channel's, each delay the mean of a rising and a falling edge. A polarity exchange shows a comparator its pure sine half a period later, so the model's polarity states repeat its channel states, and the asymmetry of the real waves that the polarity exchange removes is not in the model. The supply moves this share by at most 0.025 ns (0.002 deg) at 27 C at any corner, so it is taken from the corner's supply at every supply. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
 
-A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, so its devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing. The landed model agrees with the transistor chain within 0.219 deg of lag and 0.332 C after trim over the 20 tt samples (CI run of commit 0ab732b; doc/mismatch_samples.rst).
+A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, so its devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing. The landed model agrees with the transistor chain within 0.219 deg of lag and 0.332 C after trim over the 20 tt samples, and the two errors after trim correlate at +0.95 and +0.97 at -40 C and 85 C with rms differences of 0.08 C and 0.16 C (CI run of commit 0ab732b; doc/mismatch_samples.rst). The correlation of +0.28 and +0.22 seen before came mostly from the transistors' one-period measure.
 
 The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
 
@@ -462,9 +462,9 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - model, estimated from .noise
    * - model_agreement (deg)
      - at most 0.2
-     - 0.168
-     - 0.151
-     - 0.153
+     - 0.198
+     - 0.185
+     - 0.181
      - agree, model against extracted core
    * - logic_bench, logic_reset
      - 0, 0
@@ -492,10 +492,28 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - trim, extracted core
    * - trim_error_mismatch (C), 20 samples
      - at most 2
-     - 0.43
+     - 0.49
      -
      -
-     - trim, extracted core
+     - model, transistor chain beside each sample, extracted core, one period a state
+   * - model_agreement_mismatch (deg), 20 samples
+     - at most 0.2
+     - 0.219 (open)
+     -
+     -
+     - model against the transistor chain beside each sample
+   * - trim_agreement_mismatch (C), 20 samples
+     - at most 0.25
+     - 0.332 (open)
+     -
+     -
+     - model against the transistor chain beside each sample
+   * - trim_error_nominal (C, own)
+     - at most 2
+     - 0.18
+     - 1.35
+     - 1.35
+     - model
    * - harmonics_worst_phase (C)
      - at most 2
      - 0.10
@@ -515,9 +533,9 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - 0.29
      - comparator, schematic
 
-The stretch goal of 1 C after trim is missed: 1.93 C for the model with mismatch at fast_hot, 1.29 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of ``make trim-samples`` (doc/trim_samples.rst). At tt the 20 transistor samples meet it, 0.43 C at worst. The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reached 0.63 ns to 0.68 ns at three crossings of the ranges before chopping (doc/crossings.rst, not run again), which the open list keeps.
+The stretch goal of 1 C after trim is missed: 1.93 C for the model with mismatch at fast_hot, 1.29 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of an earlier, one-period measure (1.94 C and 1.72 C at worst); ``make mismatch-corners`` has not been run on the present benches. At tt the 20 transistor samples meet it, 0.49 C at worst (sample 8, doc/mismatch_samples.rst). The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reached 0.63 ns to 0.68 ns at three crossings of the ranges before chopping (doc/crossings.rst, not run again), which the open list keeps.
 
-The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.29 C against 1.35 C at slow_cold and 1.19 C against 1.35 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not follow the transistors sample by sample, because its block runs do not give each device the draw that the chain gives it; at fast_hot its worst sample reads 1.93 C.
+The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.29 C against 1.35 C at slow_cold and 1.19 C against 1.35 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not yet follow the transistors sample by sample, because its comparator and noise decks do not give each device the draw that the chain gives it: over the 20 tt samples it is within 0.219 deg and 0.332 C of the transistor chain, above the agreement rows' 0.2 deg and 0.25 C (open items).
 
 Curves
 ------

@@ -200,7 +200,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - T2
      - The error model's mismatch samples are not one part: its comparator deck holds only the couplers and comparators, so a seed lands on other devices than in the trim bench, and drives them with pure sines and ideal bias currents. Over 20 samples at tt the model and the transistors correlated at +0.28 and +0.22 at -40 C and 85 C.
      - serious
-     - Not closed. The transistor chain now runs beside each of the 20 tt model samples, so the disagreement is measured in CI. The landed model agrees with it within 0.219 deg and 0.332 C after trim over the 20 samples (CI run of commit 0ab732b). A model whose every deck instantiated the whole top, with the comparators' share from a short transient of the part, agreed within 0.053 deg for the nominal part at tt but not in the samples (up to 0.90 deg, design failures), and was taken out.
+     - Not closed. The transistor chain now runs beside each of the 20 tt model samples, so the disagreement is measured in CI. The landed model agrees with it within 0.219 deg and 0.332 C after trim over the 20 samples, and the errors after trim correlate at +0.95 and +0.97 at -40 C and 85 C (CI run of commit 0ab732b, with the benches' new measure, V2). A model whose every deck instantiated the whole top, with the comparators' share from a short transient of the part, agreed within 0.053 deg for the nominal part at tt but not in the samples (up to 0.90 deg, design failures), and was taken out.
      - Rows model_agreement_mismatch and trim_agreement_mismatch (model bench, 20 samples at tt), both open. ``make mismatch-corners`` at slow_cold and fast_hot, not run yet.
    * - P2
      - A comparator run that holds the whole chain costs 50 s to 80 s a point, far more over 63 model runs than CI can take.

@@ -17,11 +17,11 @@ FIELDS = ("phase_err_deg", "trim_difference_c", "transistor_trim_error_c") + tup
     f"{source}_error_c_{end}" for source in ("model", "transistor") for end, _ in ENDS)
 
 
-def corner_runs(folder):
-    """Figures of each sample's run in one corner's agree folder; a run that stopped keeps its
-    last line as the reason."""
+def corner_runs(folder, corner):
+    """Figures of each sample's run at one corner in a model bench folder, which holds every corner's
+    runs; a run that stopped keeps its last line as the reason."""
     runs = {}
-    for run in sorted(Path(folder).glob("*/")):
+    for run in sorted(Path(folder).glob(f"{corner}_*/")):
         match = SAMPLE.search(run.name)
         if not match:
             continue
@@ -40,7 +40,7 @@ def corner_runs(folder):
             continue
         runs[sample] = figures
     if not runs:
-        raise ValueError(f"{folder}: no mismatch sample")
+        raise ValueError(f"{folder}: no mismatch sample at {corner}")
     return runs
 
 
@@ -121,7 +121,7 @@ def main():
             corner, _, folder = argument.partition("=")
             if not folder:
                 raise ValueError(f"{argument}: give CORNER=FOLDER")
-            lines += table(corner, corner_runs(folder))
+            lines += table(corner, corner_runs(folder, corner))
         header = output.read_text().split(".. samples\n")[0] if output.exists() else ""
     except (OSError, ValueError) as fault:
         sys.exit(f"mismatch_table: {fault}")

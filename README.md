@@ -29,10 +29,11 @@ Every row of the specification's limits and the project's own rows (own), with i
 | headroom | at least 0.25 V | 0.32 V | 0.30 V (fast_hot), 0.35 V at slow_cold | dc | extracted core | 6bb8237 | met |
 | landed_state_function (own) | at most 10 deg | 1.65 deg | 5.88 deg (slow_cold) | dc | extracted core | 26a7d9b | met |
 | startup_vce | at most 1.6 V | 1.29 V | 1.36 V (fast_hot) | startup | extracted core | 0ab732b | met |
-| trim_error | at most 2 C, 20 samples at each corner | 0.18 C | 1.93 C (fast_hot, sample 8); nominal 1.35 C at slow_cold and fast_hot | model | model | 7bbbb0a | met |
-| trim_error_stretch | at most 1 C | | 1.93 C (fast_hot, sample 8) | model | model | 7bbbb0a | missed (stretch) |
-| resolution | at most 0.2 C rms | 0.160 C rms | 0.183 C rms (slow_cold) | model | model, from .noise | 7bbbb0a | met |
-| model_agreement | at most 0.2 deg | 0.168 deg | 0.168 deg (tt) | agree | model against extracted core | d1ab032 | met |
+| trim_error | at most 2 C, 20 samples at each corner | 0.63 C (sample 8) | 1.93 C (fast_hot, sample 8) | model | model | 0ab732b | met |
+| trim_error_nominal (own) | at most 2 C | 0.18 C | 1.35 C (slow_cold and fast_hot) | model | model | 0ab732b | met |
+| trim_error_stretch | at most 1 C | | 1.93 C (fast_hot, sample 8) | model | model | 0ab732b | missed (stretch) |
+| resolution | at most 0.2 C rms | 0.160 C rms | 0.183 C rms (slow_cold) | model | model, from .noise | 0ab732b | met |
+| model_agreement | at most 0.2 deg | 0.198 deg | 0.198 deg (tt); against a reading about 0.21 deg | agree | model against extracted core, one period a state | 0ab732b | met on the agreement's measure |
 | logic_bench | 0 failures | 0 | | logic | Icarus | 6bb8237 | met |
 | logic_reset | 0 unknown outputs | 0 | | logic | Icarus | 6bb8237 | met |
 | flow_violations | 0 | 0 | | flow | OpenROAD | 6bb8237 | met |
