@@ -486,9 +486,9 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - core, extracted
    * - trim_error_transistors (C), with harmonics at -50 dBc
      - at most 2
-     - 0.10
-     - 1.29
-     - 1.19
+     - 0.04
+     - 1.26
+     - 1.22
      - trim, extracted core
    * - trim_error_mismatch (C), 20 samples
      - at most 2
@@ -516,9 +516,9 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - model
    * - harmonics_worst_phase (C)
      - at most 2
-     - 0.10
-     - 1.29
-     - 1.19
+     - 0.04
+     - 1.26
+     - 1.22
      - trim, extracted core
    * - if_output_resistance (Gohm)
      - at least 1.5
@@ -533,9 +533,9 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - 0.29
      - comparator, schematic
 
-The stretch goal of 1 C after trim is missed: 1.93 C for the model with mismatch at fast_hot, 1.29 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of an earlier, one-period measure (1.94 C and 1.72 C at worst); ``make mismatch-corners`` has not been run on the present benches. At tt the 20 transistor samples meet it, 0.49 C at worst (sample 8, doc/mismatch_samples.rst). The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reached 0.63 ns to 0.68 ns at three crossings of the ranges before chopping (doc/crossings.rst, not run again), which the open list keeps.
+The stretch goal of 1 C after trim is missed: 1.93 C for the model with mismatch at fast_hot, 1.26 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of an earlier, one-period measure (1.94 C and 1.72 C at worst); ``make mismatch-corners`` has not been run on the present benches. At tt the 20 transistor samples meet it, 0.49 C at worst (sample 8, doc/mismatch_samples.rst). The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reached 0.63 ns to 0.68 ns at three crossings of the ranges before chopping (doc/crossings.rst, not run again), which the open list keeps.
 
-The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.29 C against 1.35 C at slow_cold and 1.19 C against 1.35 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not yet follow the transistors sample by sample, because its comparator and noise decks do not give each device the draw that the chain gives it: over the 20 tt samples it is within 0.219 deg and 0.332 C of the transistor chain, above the agreement rows' 0.2 deg and 0.25 C (open items).
+The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.26 C against 1.35 C at slow_cold and 1.22 C against 1.35 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not yet follow the transistors sample by sample, because its comparator and noise decks do not give each device the draw that the chain gives it: over the 20 tt samples it is within 0.219 deg and 0.332 C of the transistor chain, above the agreement rows' 0.2 deg and 0.25 C (open items).
 
 Curves
 ------

@@ -42,13 +42,13 @@ Every row of the specification's limits and the project's own rows (own), with i
 | core_phase_slope (apcore) | at least 0.15 deg/K | 0.206 deg/K | 0.202 deg/K (fast_hot) | core | extracted | 2fd5b16 | met |
 | lu_b_tie_distance_core, _mirrors (apcore, own) | at most 20 um | 6.80 um, 11.35 um | | rules_core, rules_mirrors | layout | 2fd5b16 | met |
 | wide_metal_spacing_core, _mirrors (apcore, own) | 0 | 0, 0 | | rules_core, rules_mirrors | layout | 2fd5b16 | met |
-| trim_error_transistors (own) | at most 2 C | 0.10 C | 1.29 C (slow_cold), 1.19 C at fast_hot | trim | extracted core, harmonics at -50 dBc | d1ab032 | met |
-| trim_error_transistors_stretch (own) | at most 1 C | 0.10 C | 1.29 C (slow_cold) | trim | extracted core | d1ab032 | missed (stretch) |
+| trim_error_transistors (own) | at most 2 C | 0.04 C | 1.26 C (slow_cold), 1.22 C at fast_hot | trim | extracted core, harmonics at -50 dBc | 0ab732b | met |
+| trim_error_transistors_stretch (own) | at most 1 C | 0.04 C | 1.26 C (slow_cold) | trim | extracted core | 0ab732b | missed (stretch) |
 | trim_error_mismatch (own) | at most 2 C, 20 samples at tt | 0.08 C nominal (agree) | 0.49 C (sample 8) | model, transistor chain beside each sample | extracted core, one period a state | 0ab732b | met |
 | trim_error_mismatch_stretch (own) | at most 1 C | | 0.49 C (sample 8) | model, transistor chain beside each sample | extracted core, one period a state | 0ab732b | met |
 | model_agreement_mismatch (own) | at most 0.2 deg, 20 samples at tt | | 0.219 deg (sample 11), 5 samples above | model, transistor chain beside each sample | model against extracted core | 0ab732b | open |
 | trim_agreement_mismatch (own) | at most 0.25 C, 20 samples at tt | | 0.332 C (sample 2), 1 sample above | model, transistor chain beside each sample | model against extracted core | 0ab732b | open |
-| harmonics_worst_phase (own) | at most 2 C | 0.10 C | 1.29 C (slow_cold) | trim | extracted core | d1ab032 | met |
+| harmonics_worst_phase (own) | at most 2 C | 0.04 C | 1.26 C (slow_cold) | trim | extracted core | 0ab732b | met |
 | reference_step_vce (own) | at most 1.6 V | 1.13 V | 1.26 V (slow_cold) | startup | extracted core | 0ab732b | met |
 | if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | 6bb8237 | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.38 ns | 0.38 ns (tt); 0.63 ns to 0.68 ns at three crossings | comparator | schematic | 2fd5b16 | met at the corners, open at the crossings |
@@ -72,7 +72,7 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | `make law-fit` | fits the reading law's correction on the typical design | 6 minutes |
 | `make harmonics` | runs each source harmonic alone at four phases and writes doc/harmonics.rst and benches/harmonics_worst.inc | 7 minutes, timed before every deck ran on one ngspice thread |
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
-| `make mismatch-corners` | runs the model bench with the transistor chain beside 20 mismatch samples at slow_cold and fast_hot, and writes doc/mismatch_samples.rst with CI's tt samples | MISMATCH_TIME |
+| `make mismatch-corners` | runs the model bench with the transistor chain beside 20 mismatch samples at slow_cold and fast_hot, and writes doc/mismatch_samples.rst with CI's tt samples | not run on these benches; 40 model runs with the transistor chain, each about 4 processor-minutes at tt |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
 | `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 28 minutes and 185 processor-minutes (user plus system) for the whole of `.ci/run` on a clean clone of commit 26a7d9b, most of it in signoff run |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
