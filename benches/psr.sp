@@ -97,7 +97,7 @@ foreach case $cases
     * after it
     set kinds = ( "$&rising" "$&rising" "$&falling" "$&falling" )
     let t_next = settle * period
-    let t_long = (settle + 4 * (state_length + 1) + 1) * period
+    let t_long = (settle + 4 * (state_length + 2) + 2) * period
     set t_next = "$&t_next"
     set t_long = "$&t_long"
 
@@ -145,7 +145,8 @@ foreach case $cases
     delete all
     stop when time > $&t_final
     resume
-    if time[length(time) - 1] < t_final
+    * the pause comes at the first step past t_final as printed, to 6 digits
+  if time[length(time) - 1] < t_final - 2n
       echo "psr: the transient ended before the last state's window in case $case"
       quit 1
     end

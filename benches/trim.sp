@@ -129,7 +129,7 @@ foreach name $names
   * after it
   set kinds = ( "$&rising" "$&rising" "$&falling" "$&falling" )
   let t_next = settle * period
-  let t_long = (settle + 4 * (state_length + 1) + 1) * period
+  let t_long = (settle + 4 * (state_length + 2) + 2) * period
   set t_next = "$&t_next"
   set t_long = "$&t_long"
 
@@ -179,7 +179,8 @@ foreach name $names
   delete all
   stop when time > $&t_final
   resume
-  if time[length(time) - 1] < t_final
+  * the pause comes at the first step past t_final as printed, to 6 digits
+  if time[length(time) - 1] < t_final - 2n
     echo "trim: the transient ended before the last state's window in run $name"
     quit 1
   end

@@ -191,3 +191,8 @@ Processor time of CI
 --------------------
 
 The aim of 150 processor-minutes for .ci/run was not reached. Three attempts to make the transistor benches cheaper without easing a row were measured: steps of 20 ns and 40 ns in place of 10 ns cut the trim bench's time by 1.4 and 1.8 times but moved the mean lag at tt, 27 C, by +0.008 deg and +0.03 deg; ngspice's KLU solver took 57 s against 64 s on the same 29-period transient; and the one-part model's transient was cut from 12 to 9 periods a temperature (entry above). What was saved: the startup bench's steps and lengths (about half its time), the top bench's clock (a sixth), the coupler fault aimed at the model's nominal row at three corners in place of the agreement's transistor runs, the supply points that repeat p27 at slow_cold and fast_hot, and the psr amplitude case at tt only. What the measure as a reading counts and the transistor chain beside each of the 20 tt model samples cost more than that saved. The processor time of each simulation on this machine also grows with the machine's load, up to twice for the same run, so CI runs at most four simulations at once.
+
+Agreement transient with the coupler bypassed
+---------------------------------------------
+
+In the first clean-clone CI run with the agreement's shortcut measure (commit 0ab732b) the planted fault signal_coupler_bypassed failed model_agreement at tt and fast_hot (4.99 deg and 7.26 deg), but at slow_cold the transistor transient stopped with "the transient ended before the last state's window". The run pauses at the end of the last window through a stop condition whose time ngspice's control language prints to 6 significant digits, so the pause can come up to 1 ns before the exact time, and the check that followed compared with the exact time. The check now allows 2 ns. The transient's length also allows two periods of waiting for a toggle a state instead of one, which costs nothing, because the run pauses at the end of the last window and the rest is never simulated.

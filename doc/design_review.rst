@@ -170,8 +170,8 @@ The plan was reviewed before design work by reading it against the requirements,
    * - C16
      - The coupler's phase lead of about 5 deg follows its rhigh bias resistors (-2300 ppm/K), and cancels only while both channels have one.
      - minor
-     - Both comparators sit behind identical couplers. A planted fault that wires the signal comparator past its coupler leaves the reference channel's lead alone, and the model, whose comparator term comes from the part's own transient, reads 4.3 C after trim at tt for the nominal part.
-     - Fault signal_coupler_bypassed (row trim_error_nominal, model bench).
+     - Both comparators sit behind identical couplers. A planted fault that wires the signal comparator past its coupler fails the model's agreement with the transistors (4.99 deg at tt, 7.26 deg at fast_hot in the CI run of commit 0ab732b).
+     - Fault signal_coupler_bypassed (row model_agreement).
    * - T1
      - Comparator offsets against a 16 mV drive set the error across mismatch. Sample 11 of 20 at tt read -1.37 C and +1.63 C at -40 C and 85 C on the transistors (trim bench), and the comparators' delay difference moved 0.36 deg and 0.30 deg of it. The core's mismatch leaves an offset and even harmonics on f - g, so an offset comparator moves the mean of its two edges, with a sign that only a polarity exchange turns round.
      - serious
@@ -185,7 +185,7 @@ The plan was reviewed before design work by reading it against the requirements,
    * - T6
      - CI used about 210 processor-minutes, and the swapped-comparator fault reran the trim bench at every corner.
      - minor
-     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. The four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt) and place each toggle one state's span after the last, the harmonic row shares the trim bench's run with trim_error_transistors, the agree transient leaves out the separate trim point, the model's comparator run trades the channels' swings within one 9-period transient at the three temperatures of the corner's supply only, and the top bench counts the shortest window, 20 periods. The clean-clone .ci/run of commit 26a7d9b used 185 processor-minutes (user plus system) in 28 minutes on 8 cores.
+     - The fault swapped_signal_comparator fails the own row landed_state_function of the dc bench, 8 periods of transient at each corner. The four-state benches run on 10 ns steps (the mean lag within 0.003 deg of 5 ns steps at tt) and place each toggle one state's span after the last, the harmonic row shares the trim bench's run with trim_error_transistors, the agree transient leaves out the separate trim point, the model's comparator run trades the channels' swings within one 9-period transient at the three temperatures of the corner's supply only, and the top bench counts the shortest window, 20 periods. The clean-clone .ci/run of commit 26a7d9b used 185 processor-minutes (user plus system) in 28 minutes on 8 cores. With the benches measuring as a reading counts and the transistor chain beside the 20 tt model samples, the clean-clone .ci/run of commit 0ab732b used 194 processor-minutes in 55 minutes with at most four simulations at once, against the aim of 150 (design failures, processor time of CI).
      - The processor time of .ci/run, recorded in the README.
    * - P1
      - A toggle after an accepted rise of cmp_ref adds edges: the reference wave is just past its crossing and the signal wave still negative, so a channel exchange there makes one comparator fall and rise again and the other miss a rise, and the error flag rises on a good part.

@@ -53,7 +53,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | 6bb8237 | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.38 ns | 0.38 ns (tt); 0.63 ns to 0.68 ns at three crossings | comparator | schematic | 2fd5b16 | met at the corners, open at the crossings |
 
-Five planted faults are caught in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (trim_error_nominal, the model's error after trim of the nominal part) and layout_quad_unit (apcore's LVS). The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make mismatch-corners`` runs the model bench with the transistor chain beside 20 samples at slow_cold and fast_hot and writes their table beside CI's tt samples (doc/mismatch_samples.rst).
+Five planted faults are caught in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (model_agreement) and layout_quad_unit (apcore's LVS). The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make mismatch-corners`` runs the model bench with the transistor chain beside 20 samples at slow_cold and fast_hot and writes their table beside CI's tt samples (doc/mismatch_samples.rst).
 
 The trim and psr benches place each chopping toggle where phase_acc places it, 33 ns after the lagging comparator's rise, and read periods 8 and 9 of each state, which stand for a reading's 41 counted periods within 0.005 deg in the four cases checked against transients of 45 periods a state (datasheet, reading the lag on the transistors). The agree bench and the transistor chain beside the model's tt samples read one period a state after phase_acc's blanking, within about 0.02 deg of a reading. The model's mismatch samples are not yet one part with the transistor chain's, so the rows that compare them sample by sample are open (signoff/pending).
 
@@ -74,7 +74,7 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
 | `make mismatch-corners` | runs the model bench with the transistor chain beside 20 mismatch samples at slow_cold and fast_hot, and writes doc/mismatch_samples.rst with CI's tt samples | not run on these benches; 40 model runs with the transistor chain, each about 4 processor-minutes at tt |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
-| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml | 28 minutes and 185 processor-minutes (user plus system) for the whole of `.ci/run` on a clean clone of commit 26a7d9b, most of it in signoff run |
+| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml, at most four simulations at once | 55 minutes and 194 processor-minutes (user plus system) for the whole of `.ci/run` on a clean clone of commit 0ab732b, against the aim of 150 (open item); most of it in the model bench, the trim and psr benches and the transistor chain beside the 20 tt samples |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
 | `.ci/run` | installs what it needs, then `make test` | |
 
