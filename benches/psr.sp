@@ -146,7 +146,7 @@ foreach case $cases
     stop when time > $&t_final
     resume
     * the pause comes at the first step past t_final as printed, to 6 digits
-  if time[length(time) - 1] < t_final - 2n
+    if time[length(time) - 1] < t_final - 2n
       echo "psr: the transient ended before the last state's window in case $case"
       quit 1
     end
