@@ -369,6 +369,8 @@ Reading the lag on the transistors
 
 A reading counts periods 4 to 44 of each chopping state by cmp_ref's rises, and each toggle comes 33 ns after the lagging comparator's rise, when phase_acc's synchroniser passes it on. A toggle leaves a residue on the couplers that decays by 0.6 to 0.7 a period and moves the state's lag by up to 0.2 deg in its first counted periods, so the benches measure what a reading counts, not the first period after the blanking. The trim and psr benches pause the transient at the lagging comparator's rise and place each toggle 33 ns after it, start in the channel exchange so that every state follows its toggle, settle 8 periods before the first toggle and read periods 8 and 9 of each state, whose share of the residue matches the 41 counted periods. Against transients of 45 periods a state read from the exclusive-or time between cmp_ref's rises, as phase_acc counts them without its clock's quantisation, the benches' four-state mean reads within 0.0016 deg and 0.0012 deg for the nominal part at tt, 27 C and sample 8 at 85 C, and within 0.0050 deg and 0.0006 deg for the nominal part and sample 2 at slow_cold, -40 C (bench runs of the final decks, schematic and extracted core as in CI). A point then takes about 50 periods of transient.
 
+In the top bench, whose phase_acc runs in Icarus with d_cosim's output delay of 10 ns, the toggles came 43 ns, 56 ns and 56 ns after the lagging comparator's rise at tt (rerun of that bench's deck from the clean-clone CI run of commit 0ab732b); the synchroniser's own delay is two to three half clocks, about 31 ns to 39 ns, and the benches' 33 ns was taken from the top bench before that delay was added. How much a toggle 10 ns to 20 ns later moves the residue was not measured.
+
 The agreement runs take a shortcut: one period a state, the first after phase_acc's 4 blanked periods, with the first toggle one period after the start, about 22 periods a point. It reads 0.010 deg to 0.014 deg from a reading's mean in the four cases above, plus the start's own tail in state 0, within about 0.02 deg in all, a tenth of the agreement limits. The agree bench and the transistor chain beside the model's tt samples use it.
 
 The psr bench's vddd shift is the difference of two such points 0.24 V apart, and small errors of the measure become large there: at slow_cold the bench reads 0.565 C/V, where the 45-period transients at 1.08 V and 1.32 V give 0.496 C/V. The bench's states last about 10 periods, and what a toggle leaves beyond that depends on vddd; a reading's states last 45.
