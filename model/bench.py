@@ -68,17 +68,17 @@ def transistor_chain(runs, header, netlist, points, delay, drive, correction, co
     return figures
 
 
-def jitter_s(model, points, chain_noise, comparator_noise, key):
+def jitter_s(points, chain_noise, comparator_noise, key):
     t_c = key[0]
     freq, own_ref, gain_ref = comparator_noise[t_c]["ref"]
     _, own_sig, gain_sig = comparator_noise[t_c]["sig"]
-    chain_freq, chain_ref = chain_noise[t_c]["ref"]
-    _, chain_sig = chain_noise[t_c]["sig"]
-    if len(chain_freq) != len(freq) or not np.allclose(chain_freq, freq, rtol=1e-6):
-        raise BlockRunError("the chain and comparator noise runs have different frequencies")
-    peak = em.SOURCE_PEAK_V * points[key]["comparator_drive"][1]
-    return em.lag_jitter_s(freq, chain_ref, chain_sig, own_ref, own_sig, gain_ref, gain_sig,
-                           model.core_lag_deg(key), peak)
+    runs = chain_noise[t_c]
+    for run in ("ab", "ref", "sig", "transfer"):
+        if len(runs[run][0]) != len(freq) or not np.allclose(runs[run][0], freq, rtol=1e-6):
+            raise BlockRunError("the chain and comparator noise runs have different frequencies")
+    peak = em.SOURCE_PEAK_V * points[key]["drive"][0][0]
+    return em.lag_jitter_s(freq, runs["ab"][1], runs["transfer"][1:], runs["ref"][1], runs["sig"][1],
+                           own_ref, own_sig, gain_ref, gain_sig, peak)
 
 
 def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed):
@@ -88,7 +88,7 @@ def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corne
     for t_c in END_TEMPS:
         key = (t_c, corner_vdd)
         lag = model.lag_deg(key)
-        jitter = jitter_s(model, points, chain_noise, comparator_noise, key)
+        jitter = jitter_s(points, chain_noise, comparator_noise, key)
         count = em.count_lag_deg(lag, 0.0, jitter, seed=seed)
         current, freq, density = mirror_noise[t_c]
         # If scales w0, and d lag / d ln w0 is -sin(lag)

@@ -165,8 +165,9 @@ class BlockRuns:
         return log
 
     def chain(self, noise_vdd, temps=TEMPS, supplies=SUPPLIES, noise_temps=END_TEMPS, drive_temps=END_TEMPS):
-        """Small-signal points, noise at the comparator inputs, and the drive transient, all on one
-        circuit, so that a mismatch sample's devices are the same in every analysis."""
+        """Small-signal points, noise at the core's input and at the comparator inputs with the
+        transfers between them, and the drive transient, all on one circuit, so that a mismatch
+        sample's devices are the same in every analysis."""
         log = self.run("chain", "chain.sp", {
             "SUPPLIES": " ".join(f"{vdd:g}" for vdd in supplies),
             "TEMPS": " ".join(f"{t:g}" for t in temps),
@@ -181,7 +182,8 @@ class BlockRuns:
         noise = {}
         for t_c in noise_temps:
             noise[t_c] = {channel: read_columns(self.folder / f"noise_{channel}_{t_c:g}", 1)
-                          for channel in ("ref", "sig")}
+                          for channel in ("ab", "ref", "sig")}
+            noise[t_c]["transfer"] = read_columns(self.folder / f"transfer_{t_c:g}", 4)
         drive = parse_drive(log, noise_vdd, drive_temps)
         return points, noise, drive
 

@@ -133,34 +133,64 @@ def resampled(freq, density, fine):
     return np.exp(np.interp(np.log(fine), np.log(freq), np.log(np.maximum(power, 1e-60))))
 
 
-def lag_jitter_s(freq, chain_ref, chain_sig, own_ref, own_sig, gain_ref, gain_sig, core_lag_deg,
-                 peak_v, f_ref=F_REF):
+def resampled_transfer(freq, gain, phase, fine):
+    """Complex transfer on a finer grid: gain interpolated on logarithmic axes, phase on a
+    logarithmic frequency axis."""
+    gain = np.asarray(gain, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if np.any(gain <= 0) or not np.all(np.isfinite(gain)) or not np.all(np.isfinite(phase)):
+        raise ValueError("the transfer has no gain or is not finite")
+    magnitude = np.exp(np.interp(np.log(fine), np.log(freq), np.log(gain)))
+    return magnitude * np.exp(1j * np.interp(np.log(fine), np.log(freq), phase))
+
+
+def lag_jitter_s(freq, common, transfer, chain_ref, chain_sig, own_ref, own_sig, gain_ref, gain_sig,
+                 drive_peak_v, f_ref=F_REF):
     """Rms time noise of the signal edge against its reference edge, as if new at every edge.
 
-    The input stage's noise reaches the reference comparator directly and the signal comparator
-    through the all-pass, a lag later: a noise at f moves the two edges by the same amount where
-    2 pi f lag / w - phi(f) is zero, so it enters as |exp(j theta) - 1|^2, theta = 2 pi f lag / w
-    - phi(f) with the all-pass phase phi of the ideal core whose lag at fref is core_lag_deg.
-    What the signal channel carries beyond the reference channel's noise (core, its coupler) and
-    both comparators' own noise are independent. Each is referred back through its comparator's
-    first stage. The mean of a period's rising and falling edges weights a noise at f by
+    common is the noise at the core's input, which reaches the reference comparator through
+    transfer ref and the signal comparator through transfer sig, each (gain, phase rad) against
+    frequency. The signal edge comes a lag later, so this noise enters as
+    |h_sig(f) exp(j 2 pi f lag) - h_ref(f)|^2, with each transfer over its gain at fref, and
+    cancels near fref. What each comparator input carries beyond it (the core and the couplers'
+    and the chopper's own noise on that channel) and each comparator's own noise enter alone.
+    Each is carried to its comparator's decision node by that comparator's first stage, over its
+    gain at fref. The mean of a period's rising and falling edges weights a noise at f by
     2 sin^2(pi f / (2 fref)), so offsets and slow noise cancel and a white noise keeps its power.
     """
+    if not drive_peak_v > 0:
+        raise ValueError(f"no drive at the core's input: {drive_peak_v}")
     fine = np.arange(freq[0], freq[-1], f_ref / 50)
-    response_ref = resampled(freq, gain_ref / gain_ref[0], fine)
-    response_sig = resampled(freq, gain_sig / gain_sig[0], fine)
-    common = resampled(freq, chain_ref, fine)
-    signal_only = np.maximum(resampled(freq, chain_sig, fine) - common, 0)
+    at_ref = np.array([f_ref])
+    ref_gain, ref_phase, sig_gain, sig_phase = transfer
+    to_ref = resampled_transfer(freq, ref_gain, ref_phase, fine)
+    to_sig = resampled_transfer(freq, sig_gain, sig_phase, fine)
+    ref_at_fref = resampled_transfer(freq, ref_gain, ref_phase, at_ref)[0]
+    sig_at_fref = resampled_transfer(freq, sig_gain, sig_phase, at_ref)[0]
+    lag_s = (np.angle(ref_at_fref) - np.angle(sig_at_fref)) % (2 * math.pi) / (2 * math.pi * f_ref)
 
-    lag = math.radians(core_lag_deg)
-    f0 = f_ref / math.tan(lag / 2)
-    theta = 2 * np.pi * fine * lag / (2 * np.pi * f_ref) - 2 * np.arctan(fine / f0)
-    difference = (common * np.abs(np.exp(1j * theta) - 1) ** 2 + signal_only) * response_sig
-    difference += resampled(freq, own_ref, fine) * response_ref + resampled(freq, own_sig, fine) * response_sig
+    def response(gain):
+        gain = np.asarray(gain, dtype=float)
+        return resampled(freq, gain, fine) / resampled(freq, gain, at_ref)[0]
+
+    response_ref = response(gain_ref)
+    response_sig = response(gain_sig)
+    peak_ref = drive_peak_v * abs(ref_at_fref)
+    peak_sig = drive_peak_v * abs(sig_at_fref)
+
+    common_power = resampled(freq, common, fine)
+    ref_alone = np.maximum(resampled(freq, chain_ref, fine) - common_power * np.abs(to_ref) ** 2, 0)
+    sig_alone = np.maximum(resampled(freq, chain_sig, fine) - common_power * np.abs(to_sig) ** 2, 0)
+
+    # time shift per volt at each decision node, the signal edge taken a lag later
+    ref_edge = np.sqrt(response_ref) * to_ref / peak_ref
+    sig_edge = np.sqrt(response_sig) * to_sig * np.exp(2j * np.pi * fine * lag_s) / peak_sig
+    difference = common_power * np.abs(sig_edge - ref_edge) ** 2
+    difference += (ref_alone + resampled(freq, own_ref, fine)) * response_ref / peak_ref ** 2
+    difference += (sig_alone + resampled(freq, own_sig, fine)) * response_sig / peak_sig ** 2
 
     weight = 2 * np.sin(np.pi * fine / (2 * f_ref)) ** 2
-    noise_v = math.sqrt(np.trapezoid(difference * weight, fine))
-    return noise_v / (2 * math.pi * f_ref * peak_v)
+    return math.sqrt(np.trapezoid(difference * weight, fine)) / (2 * math.pi * f_ref)
 
 
 # lag and error over temperature and supply

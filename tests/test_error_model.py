@@ -133,26 +133,86 @@ class Counting(unittest.TestCase):
         self.assertLess(both, one)
 
 
+def ideal_transfer(freq, core_lag_deg, sig_gain=1.0, ref_gain=1.0):
+    """Reference channel flat, signal channel an all-pass whose lag at fref is core_lag_deg."""
+    f0 = em.F_REF / math.tan(math.radians(core_lag_deg) / 2)
+    flat = np.ones_like(freq)
+    return (ref_gain * flat, 0 * freq, sig_gain * flat, -2 * np.arctan(freq / f0))
+
+
 class Noise(unittest.TestCase):
+    def setUp(self):
+        self.freq = np.logspace(3, 7, 81)
+        self.flat = np.ones_like(self.freq)
+        self.quiet = np.zeros_like(self.freq)
+
+    def jitter(self, common=None, chain_ref=None, chain_sig=None, own_ref=None, own_sig=None, transfer=None,
+               gain_ref=None, gain_sig=None, peak=0.016):
+        quiet, flat = self.quiet, self.flat
+        return em.lag_jitter_s(self.freq, quiet if common is None else common,
+                               transfer or ideal_transfer(self.freq, 90.0),
+                               quiet if chain_ref is None else chain_ref, quiet if chain_sig is None else chain_sig,
+                               quiet if own_ref is None else own_ref, quiet if own_sig is None else own_sig,
+                               flat if gain_ref is None else gain_ref, flat if gain_sig is None else gain_sig, peak)
+
     def test_white_comparator_noise(self):
         # two comparators, each 100 nV/rtHz to 10 MHz: 2 sin^2 averages to 1
-        freq = np.logspace(3, 7, 81)
-        white = np.full_like(freq, 100e-9)
-        flat = np.ones_like(freq)
-        quiet = np.zeros_like(freq)
-        jitter = em.lag_jitter_s(freq, quiet, quiet, white, white, flat, flat, 90.0, 0.016)
+        white = np.full_like(self.freq, 100e-9)
         expected = 100e-9 * math.sqrt(2 * (1e7 - 1e3)) / (2 * math.pi * em.F_REF * 0.016)
-        self.assertAlmostEqual(jitter / expected, 1.0, delta=0.02)
+        self.assertAlmostEqual(self.jitter(own_ref=white, own_sig=white) / expected, 1.0, delta=0.02)
+
+    def test_twice_the_drive_halves_the_jitter(self):
+        white = np.full_like(self.freq, 100e-9)
+        ratio = self.jitter(own_ref=white, own_sig=white, peak=0.032) / self.jitter(own_ref=white, own_sig=white)
+        self.assertAlmostEqual(ratio, 0.5, delta=0.005)
+
+    def test_channel_gain_scales_its_own_noise(self):
+        # the signal comparator sees half the swing, so its own noise counts four times
+        white = np.full_like(self.freq, 100e-9)
+        half = ideal_transfer(self.freq, 90.0, sig_gain=0.5)
+        alone = self.jitter(own_sig=white)
+        self.assertAlmostEqual(self.jitter(own_sig=white, transfer=half) / alone, 2.0, delta=0.01)
+        self.assertAlmostEqual(self.jitter(own_ref=white, transfer=half) / alone, 1.0, delta=0.01)
+
+    def test_comparator_response_is_taken_over_its_gain_at_fref(self):
+        # a first stage whose gain halves above 2 fref passes a quarter of the noise power there
+        white = np.full_like(self.freq, 100e-9)
+        falling = np.where(self.freq > 2 * em.F_REF, 100.0, 200.0)
+        scaled = np.where(self.freq > 2 * em.F_REF, 50.0, 100.0)
+        first = self.jitter(own_ref=white, own_sig=white, gain_ref=falling, gain_sig=falling)
+        second = self.jitter(own_ref=white, own_sig=white, gain_ref=scaled, gain_sig=scaled)
+        self.assertAlmostEqual(first / second, 1.0, delta=1e-6)
+        self.assertLess(first, 0.6 * self.jitter(own_ref=white, own_sig=white))
 
     def test_input_noise_common_to_both_channels_cancels_at_fref(self):
-        freq = np.linspace(0.9 * em.F_REF, 1.1 * em.F_REF, 40)
-        noise = np.full_like(freq, 1e-6)
-        flat = np.ones_like(freq)
-        quiet = np.zeros_like(freq)
-        common = em.lag_jitter_s(freq, noise, noise, quiet, quiet, flat, flat, 90.0, 0.016)
-        apart = em.lag_jitter_s(freq, quiet, quiet, noise, noise, flat, flat, 90.0, 0.016)
+        self.freq = np.linspace(0.9 * em.F_REF, 1.1 * em.F_REF, 40)
+        self.flat, self.quiet = np.ones_like(self.freq), np.zeros_like(self.freq)
+        noise = np.full_like(self.freq, 1e-6)
+        common = self.jitter(common=noise, chain_ref=noise, chain_sig=noise)
+        apart = self.jitter(own_ref=noise, own_sig=noise)
         self.assertGreater(apart, 0)
         self.assertLess(common, 0.1 * apart)
+
+    def test_a_channel_own_chain_noise_does_not_cancel(self):
+        # noise on the reference comparator's input alone, such as its coupler's, is not common
+        self.freq = np.linspace(0.9 * em.F_REF, 1.1 * em.F_REF, 40)
+        self.flat, self.quiet = np.ones_like(self.freq), np.zeros_like(self.freq)
+        noise = np.full_like(self.freq, 1e-6)
+        for chain_ref, chain_sig, own_ref, own_sig in ((noise, None, noise, None), (None, noise, None, noise)):
+            with self.subTest(reference=chain_ref is not None):
+                self.assertAlmostEqual(self.jitter(chain_ref=chain_ref, chain_sig=chain_sig) /
+                                       self.jitter(own_ref=own_ref, own_sig=own_sig), 1.0, delta=1e-6)
+        beside = self.jitter(common=noise, chain_ref=np.sqrt(2) * noise, chain_sig=noise)
+        self.assertAlmostEqual(beside / self.jitter(own_ref=noise), 1.0, delta=0.02)
+
+    def test_missing_drive_or_transfer_fails(self):
+        white = np.full_like(self.freq, 100e-9)
+        with self.assertRaises(ValueError):
+            self.jitter(own_ref=white, peak=0.0)
+        broken = ideal_transfer(self.freq, 90.0)
+        broken = (broken[0], broken[1], self.quiet, broken[3])
+        with self.assertRaises(ValueError):
+            self.jitter(own_ref=white, transfer=broken)
 
     def test_window_mean_of_white_noise(self):
         freq = np.linspace(1.0, 1e6, 200001)

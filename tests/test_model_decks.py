@@ -8,7 +8,9 @@ from model.blocks import DECKS, BlockRunError, spice_options
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/model"
-COMPARATOR_NETS = {"vddd", "cmp_ref", "cmp_sig", "ibr", "ibs", "chop_pol", "chop_chan", "rp", "rn", "sp", "sn"}
+COMPARATOR_NETS = {"cmp_ref", "cmp_sig"}
+# the comparators' bias pins are held by sources in the chain run
+HELD = {"cwibr", "cwibs"}
 
 
 def elements(text, ground):
@@ -23,16 +25,18 @@ def elements(text, ground):
 
 
 class ChainDeck(unittest.TestCase):
-    """The model's chain run repeats the analog top's wiring without the chopper and comparators."""
+    """The model's chain run repeats the analog top's wiring without the comparators, the chopper included."""
 
     def test_chain_wiring_follows_the_top(self):
         top = (ROOT / "spice/padphasetemp.spice").read_text()
         body = top[top.index(".subckt padphasetemp"):top.index(".ends")]
         chain = (ROOT / "model/decks/chain.sp").read_text()
         chain = chain[:chain.index(".control")]
-        wanted = {line for line in elements(body, {"vss": "0"}) if not COMPARATOR_NETS & set(line[1:])}
+        wanted = {line for line in elements(body, {"vss": "0"})
+                  if not COMPARATOR_NETS & set(line[1:]) and line[0] not in HELD}
         found = elements(chain, {})
-        self.assertGreater(len(wanted), 15)
+        self.assertGreater(len(wanted), 25)
+        self.assertIn("chopper", {line[-1] for line in wanted})
         self.assertEqual(wanted - found, set())
 
 
