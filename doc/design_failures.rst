@@ -196,3 +196,18 @@ Agreement transient with the coupler bypassed
 ---------------------------------------------
 
 In the first clean-clone CI run with the agreement's shortcut measure (commit 0ab732b) the planted fault signal_coupler_bypassed failed model_agreement at tt and fast_hot (4.99 deg and 7.26 deg), but at slow_cold the transistor transient stopped with "the transient ended before the last state's window". The run pauses at the end of the last window through a stop condition whose time ngspice's control language prints to 6 significant digits, so the pause can come up to 1 ns before the exact time, and the check that followed compared with the exact time. The check now allows 2 ns. The transient's length also allows two periods of waiting for a toggle a state instead of one, which costs nothing, because the run pauses at the end of the last window and the rest is never simulated.
+
+Reading noise without the chopper's switches
+--------------------------------------------
+
+The model's chain noise deck held the input stage, core and couplers but not the chopper. It took the reference comparator's whole input noise as common to both channels, so the reference coupler's own noise cancelled near f_ref with the input stage's, and it referred the comparators' noise over their first stage's gain at 1 kHz, 7 % above the gain at f_ref. With the chopper in the deck in its landed state, each channel's own noise independent and the gain taken at f_ref, resolution read 0.214 C rms at slow_cold, 85 C, 3.0 V, against 0.183 C rms before, and 0.186 C rms at tt and 0.182 C rms at fast_hot (model bench, schematic comparators and chopper). Of the 9.58 ns of edge jitter at slow_cold and 85 C, the comparators' own noise was 51 % of the power, the input stage, core and couplers 38 % and the chopper's switches 11 %. The tries, each on the model bench at slow_cold:
+
+1. The chopper's switches widened from 0.5 um to 2 um, so that a pair passes the common mode with 2.3 kohm to 5.1 kohm at the corners instead of 10 kohm to 22 kohm (chopper bench). The jitter fell to 9.20 ns and resolution to 0.205 C rms. The switches' capacitance on the coupler outputs loads the core's outputs through the couplers, and it moved fast_hot sample 8's error after trim from 1.89 C to 2.13 C, above the specification's 2 C. Whole-top transients of tt samples 2 and 16 also stopped with a timestep too small or found no operating point. It was left out.
+2. The comparator's output copies at 1:1 and 1 uA instead of 1:2, with one 150 kohm bar under each NMOS copy, 100 kohm over each PMOS and a 2.6 um square OTA capacitor (10.6 fF) that holds the first pole at 0.41 MHz at slow_cold. The comparators' own noise fell 31 % in power and resolution read 0.193 C rms. The delay spread over common mode rose to 0.426 ns at tt and, at the crossings that already miss comparator_cm_delay, from 0.680 ns to 0.754 ns at ss, -40 C, 3.6 V (comparator bench in the crossings configuration), more than a tenth worse than that listed miss, so it was left out.
+3. The same copies with 300 kohm under each NMOS load and copy, to halve their noise current. The OTA node lost its headroom at high common modes, and the delay spread read 1.40 ns at tt and 40 ns at ss, -40 C, 3.6 V. It was left out.
+4. The copies of try 2 with a 2.5 um square OTA capacitor (9.8 fF), which puts the first pole at 0.45 MHz at tt. The comparators' own noise falls by about 29 % in power, resolution reads 0.196 C rms at slow_cold, and the spread reads 0.417 ns at tt and 0.733 ns, 0.739 ns and 0.684 ns at the three crossings that miss (0.680, 0.674 and 0.633 ns before), within a tenth of them. Kept, with the 0.5 um switches. Each comparator draws 0.9 uA more, all from vddd.
+
+Operating points of the chain with the chopper
+----------------------------------------------
+
+With the chopper in the model's chain deck, gmin and source stepping failed at some points of some mismatch samples, and ngspice fell back on its 10 us transient, which ended with the couplers still charging through their 5 Mohm bias resistors and gave a wrong point without an error line. With the 2 um switches of the try above, tt sample 7 read 40 C after trim at 27 C and 3.0 V. A .nodeset of the level shifters' outputs in the landed state mended the operating points of the small-signal sweep. With the 0.5 um switches the drive transient's own operating point at 27 C still fell back in tt sample 7 and read a core lag 0.31 deg too large, and going straight to gmin stepping (noopiter) there mended it, while the same option for every analysis made tt sample 20's trim point fall back. ngspice's transient fallback with 200 us, as the trim bench uses, landed that point in a wrong state too. The deck now sets the .nodeset, uses noopiter for the drive transients alone, and the model bench refuses any block run whose operating point falls back on the short transient.

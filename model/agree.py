@@ -100,7 +100,7 @@ def main():
     try:
         runs = BlockRuns(folder, header, netlist)
         supplies = sorted({corner_vdd, em.TRIM_POINT[1]})
-        points, _, drive = runs.chain(corner_vdd, temps=TEMPS, supplies=supplies, noise_temps=())
+        points, drive = runs.chain(corner_vdd, temps=TEMPS, supplies=supplies)
         keys = [(t_c, corner_vdd) for t_c in TEMPS]
         delay = runs.comparators(points, keys)
         model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)

@@ -40,8 +40,15 @@ def record_temps():
     return tuple(temps)
 
 
-def build(runs, corner_vdd):
-    points, chain_noise, drive = runs.chain(corner_vdd, temps=record_temps())
+def noise_temps(sample):
+    """Temperatures of the noise runs. A mismatch sample needs only the trim point's, for the stored
+    reading's noise in its error after trim, because the resolution rows judge the nominal part."""
+    return (em.TRIM_POINT[0],) if sample else END_TEMPS
+
+
+def build(runs, corner_vdd, temps=END_TEMPS):
+    points, drive = runs.chain(corner_vdd, temps=record_temps())
+    chain_noise = runs.chain_noise(corner_vdd, temps)
     delay = runs.comparators(points, comparator_keys(corner_vdd))
     model = em.ChainModel(points, delay, drive)
     return model, points, chain_noise, delay, drive
@@ -81,11 +88,11 @@ def jitter_s(points, chain_noise, comparator_noise, key):
                            own_ref, own_sig, gain_ref, gain_sig, peak)
 
 
-def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed):
-    """Rms reading noise of one window at each end temperature and 27 C."""
+def resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed, temps=END_TEMPS):
+    """Rms reading noise of one window at each of the given temperatures."""
     window_s = em.WINDOW_PERIODS / em.F_REF
     results = {}
-    for t_c in END_TEMPS:
+    for t_c in temps:
         key = (t_c, corner_vdd)
         lag = model.lag_deg(key)
         jitter = jitter_s(points, chain_noise, comparator_noise, key)
@@ -134,18 +141,20 @@ def main():
         folder, header, netlist, corner_vdd = environment()
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         runs = BlockRuns(folder, header, netlist)
-        model, points, chain_noise, delay, drive = build(runs, corner_vdd)
-        comparator_noise = runs.comparator_noise(points, corner_vdd)
-        mirror_noise = runs.mirror_noise(points, corner_vdd)
+        sample = mismatch_sample(header)
+        temps = noise_temps(sample)
+        model, points, chain_noise, delay, drive = build(runs, corner_vdd, temps)
+        comparator_noise = runs.comparator_noise(points, corner_vdd, temps=temps)
+        mirror_noise = runs.mirror_noise(points, corner_vdd, temps=temps)
         correction = load_correction()
         errors = model.errors(correction)
-        noise = resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed)
+        noise = resolution(model, points, chain_noise, comparator_noise, mirror_noise, corner_vdd, seed, temps)
         # the transistor chain runs beside the model on the typical corner's mismatch samples, and at
         # another corner when asked (make mismatch-corners)
         asked = float(os.environ.get("SIGNOFF_TRANSISTOR_CHAIN") or 0) > 0.5
         typical = os.environ.get("SIGNOFF_CORNER") == "tt"
         chain = {}
-        if mismatch_sample(header) and (typical or asked):
+        if sample and (typical or asked):
             chain = transistor_chain(runs, header, netlist, points, delay, drive, correction, corner_vdd)
     except (BlockRunError, ValueError, OSError) as fault:
         sys.exit(f"model: {fault}")
@@ -161,8 +170,9 @@ def main():
         "trim_noise_c_rms": trim_noise[worst_key],
         "worst_temp_c": worst_key[0],
         "worst_vdd_v": worst_key[1],
-        "resolution_c_rms": max(result["resolution_c_rms"] for result in noise.values()),
     }
+    if not sample:
+        figures["resolution_c_rms"] = max(result["resolution_c_rms"] for result in noise.values())
     for t_c, result in noise.items():
         for name, value in result.items():
             figures[f"{name}_{temperature_tag(t_c)}"] = value

@@ -20,6 +20,8 @@ HARMONICS = 9
 CHOP_STATES = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+TRANSIENT_OP = re.compile(r"Transient op started")
+LONG_FALLBACK = re.compile(r"^optran 0 1 1 \S+ 200u 0$", re.MULTILINE)
 
 
 class BlockRunError(RuntimeError):
@@ -113,6 +115,15 @@ def read_columns(path, columns):
     return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
 
 
+def settled(name, log, deck=""):
+    """A block deck's log, refused where an operating point fell back on ngspice's default transient,
+    which ends before the couplers' 10 us time constants settle and leaves a wrong point without an
+    error. A deck that sets its own, longer fallback with optran passes."""
+    if TRANSIENT_OP.search(log) and not LONG_FALLBACK.search(deck):
+        raise BlockRunError(f"{name}: an operating point fell back on a transient")
+    return log
+
+
 def spice_options(config=CONFIG):
     """The sign-off configuration's simulator options, which signoff puts in its own decks' header but
     not in the header that a command bench gets."""
@@ -150,7 +161,7 @@ class BlockRuns:
             text = text.replace(f"@{key}@", str(value))
         if re.search(r"@[A-Z_]+@", text):
             raise BlockRunError(f"{name}: a setting of {template} was left open")
-        return self.run_text(name, text)
+        return settled(name, self.run_text(name, text), text)
 
     def run_text(self, name, text):
         deck = self.folder / f"{name}.sp"
@@ -164,28 +175,34 @@ class BlockRuns:
             raise BlockRunError(f"{name}: ngspice failed ({done.returncode}): {errors[:3]}")
         return log
 
-    def chain(self, noise_vdd, temps=TEMPS, supplies=SUPPLIES, noise_temps=END_TEMPS, drive_temps=END_TEMPS):
-        """Small-signal points, noise at the core's input and at the comparator inputs with the
-        transfers between them, and the drive transient, all on one circuit, so that a mismatch
+    def chain(self, drive_vdd, temps=TEMPS, supplies=SUPPLIES, drive_temps=END_TEMPS):
+        """Small-signal points and the drive transient, both on one circuit, so that a mismatch
         sample's devices are the same in every analysis."""
         log = self.run("chain", "chain.sp", {
             "SUPPLIES": " ".join(f"{vdd:g}" for vdd in supplies),
             "TEMPS": " ".join(f"{t:g}" for t in temps),
-            "NOISE_TEMPS": " ".join(f"{t:g}" for t in noise_temps),
             "DRIVE_TEMPS": " ".join(f"{t:g}" for t in drive_temps),
-            "NOISE_VDD": f"{noise_vdd:g}",
+            "DRIVE_VDD": f"{drive_vdd:g}",
         })
         points = parse_chain(log)
         wanted = {(t, vdd) for t in temps for vdd in supplies}
         if set(points) != wanted:
             raise BlockRunError(f"the chain run lacks points {sorted(wanted - set(points))}")
+        return points, parse_drive(log, drive_vdd, drive_temps)
+
+    def chain_noise(self, vdd, temps=END_TEMPS):
+        """Noise at the core's input and at both comparator inputs behind the chopper, and the
+        transfers between them, on the chain's circuit in the top's order, so that a mismatch
+        sample's devices draw as in the chain run."""
+        self.run("chain_noise", "chain_noise.sp", {
+            "NOISE_TEMPS": " ".join(f"{t:g}" for t in temps), "NOISE_VDD": f"{vdd:g}",
+        })
         noise = {}
-        for t_c in noise_temps:
+        for t_c in temps:
             noise[t_c] = {channel: read_columns(self.folder / f"noise_{channel}_{t_c:g}", 1)
                           for channel in ("ab", "ref", "sig")}
             noise[t_c]["transfer"] = read_columns(self.folder / f"transfer_{t_c:g}", 4)
-        drive = parse_drive(log, noise_vdd, drive_temps)
-        return points, noise, drive
+        return noise
 
     def comparators(self, points, keys):
         """Comparators' share of the lag over the four chopping states, in seconds, at each point."""

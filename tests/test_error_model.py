@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from model import error_model as em
-from model.bench import worst_point
-from model.blocks import BlockRunError, parse_chain, parse_delays, read_columns
+from model.bench import noise_temps, worst_point
+from model.blocks import BlockRunError, parse_chain, parse_delays, read_columns, settled
 from model.reading_law import ideal_lag_deg
 
 CASES = Path(__file__).with_name("cases") / "model"
@@ -223,6 +223,12 @@ class Noise(unittest.TestCase):
                                delta=0.02e-12 / math.sqrt(2 * window))
 
 
+class NoiseTemperatures(unittest.TestCase):
+    def test_a_sample_takes_the_trim_point_alone(self):
+        self.assertEqual(noise_temps(True), (em.TRIM_POINT[0],))
+        self.assertEqual(noise_temps(False), TEMPS)
+
+
 class WorstPoint(unittest.TestCase):
     def test_picks_the_largest_in_either_order(self):
         first = {(-40.0, 3.0): 0.5, (85.0, 3.6): -0.7}
@@ -264,6 +270,16 @@ class Inputs(unittest.TestCase):
         for case in ("comparators_one_state.log", "comparators_not_the_mean.log"):
             with self.subTest(case=case), self.assertRaises(BlockRunError):
                 parse_delays((CASES / case).read_text())
+
+    def test_an_operating_point_from_the_transient_fallback_fails(self):
+        log = "point = 3 27\nNote: Starting source stepping\nNote: Transient op started\nNote: Transient op finished successfully\n"
+        with self.assertRaises(BlockRunError):
+            settled("chain", log)
+        clean = "point = 3 27\nNote: Dynamic gmin stepping completed\n"
+        self.assertEqual(settled("chain", clean), clean)
+        self.assertEqual(settled("chain", log, ".control\noptran 0 1 1 100n 200u 0\n"), log)
+        with self.assertRaises(BlockRunError):
+            settled("chain", log, ".control\noptran 0 1 1 10n 10u 0\n")
 
     def test_missing_and_short_spectra_fail(self):
         with self.assertRaises(BlockRunError):

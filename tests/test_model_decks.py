@@ -9,7 +9,8 @@ from model.blocks import DECKS, BlockRunError, spice_options
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/model"
 COMPARATOR_NETS = {"cmp_ref", "cmp_sig"}
-# the comparators' bias pins are held by sources in the chain run
+CHOPPER_NETS = {"chop_pol", "chop_chan", "rp", "rn", "sp", "sn"}
+# the comparators' bias pins are held by sources in the chain runs
 HELD = {"cwibr", "cwibs"}
 
 
@@ -24,20 +25,39 @@ def elements(text, ground):
     return lines
 
 
-class ChainDeck(unittest.TestCase):
-    """The model's chain run repeats the analog top's wiring without the comparators, the chopper included."""
+def top_elements(leave_out):
+    top = (ROOT / "spice/padphasetemp.spice").read_text()
+    body = top[top.index(".subckt padphasetemp"):top.index(".ends")]
+    return {line for line in elements(body, {"vss": "0"})
+            if not leave_out & set(line[1:]) and line[0] not in HELD}
+
+
+def deck_elements(name):
+    deck = (DECKS / name).read_text()
+    return elements(deck[:deck.index(".control")], {})
+
+
+class ChainDecks(unittest.TestCase):
+    """The model's chain run repeats the analog top's wiring without the chopper and comparators, and
+    its noise run the same wiring with the chopper."""
 
     def test_chain_wiring_follows_the_top(self):
-        top = (ROOT / "spice/padphasetemp.spice").read_text()
-        body = top[top.index(".subckt padphasetemp"):top.index(".ends")]
-        chain = (ROOT / "model/decks/chain.sp").read_text()
-        chain = chain[:chain.index(".control")]
-        wanted = {line for line in elements(body, {"vss": "0"})
-                  if not COMPARATOR_NETS & set(line[1:]) and line[0] not in HELD}
-        found = elements(chain, {})
-        self.assertGreater(len(wanted), 25)
+        wanted = top_elements(COMPARATOR_NETS | CHOPPER_NETS)
+        self.assertGreater(len(wanted), 15)
+        self.assertEqual(wanted - deck_elements("chain.sp"), set())
+
+    def test_noise_wiring_holds_the_chopper(self):
+        wanted = top_elements(COMPARATOR_NETS)
         self.assertIn("chopper", {line[-1] for line in wanted})
-        self.assertEqual(wanted - found, set())
+        self.assertGreater(len(wanted), 25)
+        self.assertEqual(wanted - deck_elements("chain_noise.sp"), set())
+
+    def test_noise_run_draws_as_the_chain(self):
+        # a seed gives the same devices the same draws only where the circuit before them is the same
+        chain = [line for line in (DECKS / "chain.sp").read_text().splitlines() if re.match(r"^x", line)]
+        noise = [line for line in (DECKS / "chain_noise.sp").read_text().splitlines() if re.match(r"^x", line)]
+        self.assertEqual(noise[:len(chain)], chain)
+        self.assertTrue(noise[len(chain)].startswith("xchop "))
 
 
 class Options(unittest.TestCase):

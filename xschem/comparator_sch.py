@@ -47,26 +47,27 @@ mos('MPA', 'hvp', 400, -100, 'da', 'inp', 'tail', 'tail', 20.0, 1.0,
     'weak inversion at 1 ua, two fingers to halve the drain junction', ng=2)
 mos('MPB', 'hvp', 600, -100, 'db', 'inn', 'tail', 'tail', 20.0, 1.0, 'matches mpa', ng=2)
 
-# degenerated diode loads and 1:2 copies
+# degenerated diode loads and 1:1 copies
 mos('MNA', 'hvn', 400, 100, 'da', 'da', 'sa', 'vss', 2.0, 2.0, 'diode load at 1 ua')
 mos('MNB', 'hvn', 600, 100, 'db', 'db', 'sn', 'vss', 2.0, 2.0, 'matches mna')
 res('RNA', 'rhigh', 420, 250, 'sa', 'vss', 50.7,
     '150 k, 0.15 v: cuts the mirror noise and offset several times')
 res('RNB', 'rhigh', 620, 250, 'sn', 'vss', 50.7, 'matches rna')
-mos('MNC', 'hvn', 800, 100, 'pu', 'da', 'sc', 'vss', 1.0, 2.0, 'copy 1:2 of the inp side')
-mos('MND', 'hvn', 1000, 100, 'ota', 'db', 'sd', 'vss', 1.0, 2.0, 'pull-down 1:2 of the inn side')
-bars('RNC', 'rhigh', 820, 250, 'sc', 'vss', 2, 50.7, 'two rna bars in series')
-bars('RND', 'rhigh', 1020, 250, 'sd', 'vss', 2, 50.7, 'two rna bars in series')
+mos('MNC', 'hvn', 800, 100, 'pu', 'da', 'sc', 'vss', 2.0, 2.0,
+    'copy 1:1 of the inp side: at 1 ua the output branch adds half the noise at the input')
+mos('MND', 'hvn', 1000, 100, 'ota', 'db', 'sd', 'vss', 2.0, 2.0, 'pull-down 1:1 of the inn side')
+res('RNC', 'rhigh', 820, 250, 'sc', 'vss', 50.7, 'one rna bar, 0.15 v at 1 ua')
+res('RND', 'rhigh', 1020, 250, 'sd', 'vss', 50.7, 'matches rnc')
 
 # pull-up mirror on vddd
-res('RPC', 'rhigh', 820, -250, 'vddd', 'spc', 67.6, '200 k, 0.1 v, all that 1.08 v leaves')
-res('RPD', 'rhigh', 1020, -250, 'vddd', 'spd', 67.6, 'matches rpc')
-mos('MPC', 'lvp', 800, -100, 'pu', 'pu', 'spc', 'vddd', 1.0, 2.0, 'diode at 0.5 ua')
-mos('MPD', 'lvp', 1000, -100, 'ota', 'pu', 'spd', 'vddd', 1.0, 2.0, 'pull-up, matches mpc')
+res('RPC', 'rhigh', 820, -250, 'vddd', 'spc', 33.8, '100 k, 0.1 v at 1 ua, all that 1.08 v leaves')
+res('RPD', 'rhigh', 1020, -250, 'vddd', 'spd', 33.8, 'matches rpc')
+mos('MPC', 'lvp', 800, -100, 'pu', 'pu', 'spc', 'vddd', 2.0, 2.0, 'diode at 1 ua')
+mos('MPD', 'lvp', 1000, -100, 'ota', 'pu', 'spd', 'vddd', 2.0, 2.0, 'pull-up, matches mpc')
 
 # noise bandwidth of the ota node
-cap('CO', 1100, 250, 'ota', 'vss', 1.4,
-    '1.4 u square, 3.2 f (2.9 f area, 0.2 f edge) on about 10 f: first pole 0.54 to 0.41 mhz at slow_cold, less noise in the edges')
+cap('CO', 1100, 250, 'ota', 'vss', 2.5,
+    '2.5 u square, 9.8 f (9.4 f area, 0.4 f edge) on the 1 ua copies: first pole 0.45 mhz at tt, less noise in the edges')
 
 # inverters on vddd
 mos('MN1', 'lvn', 1200, 100, 'y1', 'ota', 'vss', 'vss', 0.15, 0.13,

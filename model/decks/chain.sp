@@ -1,14 +1,12 @@
-model block run: input stage, core, couplers and chopper, .ac at the harmonics of fref, .noise at the comparator inputs, and a transient of the drive
+model block run: input stage, core and couplers, .ac at the harmonics of fref and a transient of the drive
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/fref.spice
 .option @OPTIONS@
 
 * the analog top's wiring without its comparators, whose high-gain input at a balanced operating
-* point would load the couplers in .ac; the comparators are a block run of their own, and the chopper
-* rests in its landed state, whose switches carry the same noise as the other three
+* point would load the couplers in .ac; the comparators are a block run of their own
 vdd vdd 0 3.3
-vddd vddd 0 {vddd}
 iref vdd iref 1u
 vsrcp srcp 0 dc 1.65 ac 1 sin(1.65 0.1 {fref})
 vsrcn srcn 0 dc 1.65
@@ -19,11 +17,8 @@ xinput vdd 0 refp refn a b tailin rep ibuf input_stage
 xcore vdd 0 a b f g tailf tail1 allpass_core
 xcplref 0 a b ac bc a b cm coupler
 xcplsig 0 f g fc gc a b cm coupler
-xchop vdd vddd 0 chop_pol chop_chan ac bc fc gc rp rn sp sn chopper
 vibr ibr 0 1
 vibs ibs 0 1
-vpol chop_pol 0 0
-vchan chop_chan 0 0
 cwa a 0 10f
 cwb b 0 10f
 cwf f 0 10f
@@ -33,23 +28,16 @@ cwbc bc 0 10f
 cwfc fc 0 10f
 cwgc gc 0 10f
 cwcm cm 0 10f
-cwrp rp 0 10f
-cwrn rn 0 10f
-cwsp sp 0 10f
-cwsn sn 0 10f
 cwtailf tailf 0 10f
 cwtail1 tail1 0 10f
 cwtailin tailin 0 10f
 cwrep rep 0 10f
 cwibuf ibuf 0 10f
-cwpol chop_pol 0 10f
-cwchan chop_chan 0 10f
 
 .control
 set num_threads=1
 set supplies = ( @SUPPLIES@ )
 set temps = ( @TEMPS@ )
-set noise_temps = ( @NOISE_TEMPS@ )
 set drive_temps = ( @DRIVE_TEMPS@ )
 let f1 = fref
 let f9 = 9 * fref
@@ -90,33 +78,8 @@ foreach supply $supplies
   end
 end
 
-* noise at the core's input, which reaches both comparators, and at each comparator's input, with
-* the transfers from the core's input to each comparator input on the same frequencies
-alter vdd dc = @NOISE_VDD@
-foreach t $noise_temps
-  option temp=$t
-  noise v(a, b) vsrcp dec 20 1k 100meg
-  setplot previous
-  wrdata noise_ab_$t onoise_spectrum
-  setplot const
-  noise v(rp, rn) vsrcp dec 20 1k 100meg
-  setplot previous
-  wrdata noise_ref_$t onoise_spectrum
-  setplot const
-  noise v(sp, sn) vsrcp dec 20 1k 100meg
-  setplot previous
-  wrdata noise_sig_$t onoise_spectrum
-  setplot const
-  ac dec 20 1k 100meg
-  let to_ref = (v(rp) - v(rn)) / (v(a) - v(b))
-  let to_sig = (v(sp) - v(sn)) / (v(a) - v(b))
-  let ref_gain = mag(to_ref)
-  let ref_phase = cph(to_ref)
-  let sig_gain = mag(to_sig)
-  let sig_phase = cph(to_sig)
-  wrdata transfer_$t ref_gain ref_phase sig_gain sig_phase
-  setplot const
-end
+* the drive transients at the corner's supply
+alter vdd dc = @DRIVE_VDD@
 
 * large-signal swing at the core's input and the zero-crossing lag of its output, periods 4 and 5
 * the dc offsets of input and output are taken off first, as the couplers do for the comparators,
