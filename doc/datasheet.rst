@@ -1,7 +1,7 @@
 padphasetemp datasheet
 ======================
 
-padphasetemp is a microwatt on-die temperature sensor IP for IHP SG13G2. Its sensing element is a translinear all-pass filter, the signal-differencing current-tunable phase shifter, driven by a sine at the fixed reference frequency f_ref. The filter's corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) follows absolute temperature. An input stage turns the sine into a differential current drive, two comparators square the filter's input and output, and the phase_acc logic counts the time between their edges against a 64 MHz clock. One reading at 27 C trims the part, and the reading law turns every later lag into temperature. The sensor runs from a 3.0 V to 3.6 V supply over -40 C to 85 C and is specified to read within 2 C after the trim.
+padphasetemp is an on-die temperature sensor IP for IHP SG13G2 with a microwatt analog part. Its sensing element is a translinear all-pass filter, the signal-differencing current-tunable phase shifter, driven by a sine at the fixed reference frequency f_ref. The filter's corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) follows absolute temperature. An input stage turns the sine into a differential current drive, two comparators square the filter's input and output, and the phase_acc logic counts the time between their edges against a 64 MHz clock. One reading at 27 C trims the part, and the reading law turns every later lag into temperature. The sensor runs from a 3.0 V to 3.6 V supply over -40 C to 85 C and is specified to read within 2 C after the trim.
 
 Each figure below names its run and its source, which is the model, the schematic or the extracted layout. In the whole-circuit benches allpass_core and bias_mirrors are simulated from their extracted layout and the input stage, couplers and comparators from their schematics. This mix is called "extracted core" below.
 
@@ -200,7 +200,7 @@ Operating conditions
      - held constant after the trim
    * - Reference sine at refp
      - 100 mV peak on 1.65 V
-     - source impedance 10 kohm on refp and refn
+     - source impedance 10 kohm on refp and refn; present whenever vdd is on; with it stopped the comparators rest at their switching points and the supply current is not specified
    * - Reference frequency f_ref
      - 64 MHz / 354.618 = 180.48 kHz
      - held constant after the trim
@@ -223,7 +223,7 @@ The amplitude limit holds the drive lag near its value at the trim. The large-si
 Supply current
 --------------
 
-The specification's limit is 20 uA at every corner, and its budget is about 10 uA. The table gives the average current of each block from vdd and vddd together, with the sine running. Each sink current of bias_mirrors enters through the supply pin of the block that it biases and is counted there, so the core's figure contains If and I1 and each comparator's figure its own bias. bias_mirrors has no supply pin, and its figure is iref alone.
+The specification's limit is 20 uA at every corner, and its budget is about 10 uA. Both count vdd and vddd of the analog part, not phase_acc. The table gives the average current of each block from vdd and vddd together, with the sine running. Each sink current of bias_mirrors enters through the supply pin of the block that it biases and is counted there, so the core's figure contains If and I1 and each comparator's figure its own bias. bias_mirrors has no supply pin, and its figure is iref alone.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +278,8 @@ The specification's limit is 20 uA at every corner, and its budget is about 10 u
 The figures come from the supply bench (benches/supply.sp), extracted core, on the circuit of commit CIREF, run on 2026-12-27 at each corner by ``signoff sim signoff/padphasetemp.toml supply --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point, with the chopper held in its landed state. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The chopper draws only leakage between toggles, and its four toggles a window take about 0.04 pC each from vdd, 0.2 nA at one window a millisecond. The total agrees within 0.1 % with the top bench's idd_ua, averaged over a window in which the chopper toggles (12.93 uA at tt, 12.65 uA at slow_cold and 14.18 uA at fast_hot, run of commit 7bbbb0a).
 
 The total is 4.7 uA over the budget at tt and stays within the limit. Each comparator draws 4.47 uA against 1.5 uA, because its 1:1 output copies and first inverter carry more current for noise and speed. The input stage draws 1.80 uA against 1.0 uA, because of its follower and the follower's PMOS mirror. The core draws 3.0 uA (If and I1) against 4.0 uA, because its cascode gates sit on vdd and need no bias branch.
+
+The kit's OpenROAD flow reports 0.86 mW for the routed phase_acc at 64 MHz at its slow corner (0.45 mW sequential, 0.27 mW clock tree, 0.14 mW combinational) and 1.32 mW at its fast corner, with the flow's default activity (report_power in the 6_finish report of ``make flow``, run of commit 370658d on 2026-12-27).
 
 Reading law
 -----------

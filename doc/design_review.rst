@@ -222,3 +222,8 @@ The plan was reviewed before design work by reading it against the requirements,
      - minor
      - The toggles now follow phase_acc's placement (V2). The gap and the vmax warnings are not addressed.
      - Chopper bench (figures only).
+   * - D1
+     - "Microwatt" covered the analog part alone: phase_acc draws 0.86 mW (flow, slow corner), and with the sine stopped the analog part draws 22.7 uA at tt (operating point, commit b398e57).
+     - minor
+     - Datasheet and README say both.
+     - Datasheet.

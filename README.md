@@ -1,6 +1,6 @@
 # padphasetemp
 
-padphasetemp is a microwatt on-die temperature sensor IP for IHP SG13G2. A translinear all-pass filter, the signal-differencing current-tunable phase shifter, is driven at a fixed reference frequency. Its corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) tracks absolute temperature. Two continuous-time comparators square the filter's input and output through a chopper that exchanges their inputs and their channels in four states, and the phase_acc logic steps the chopper and counts the time between the comparators' edges on both edges of a 64 MHz clock. A reading law turns the lag into temperature after a one-point trim at 27 C. The sensor is specified to read within 2 C after that trim from a 3.0 V to 3.6 V supply over -40 C to 85 C, and draws about 13 uA.
+padphasetemp is an on-die temperature sensor IP for IHP SG13G2 with a microwatt analog part. A translinear all-pass filter, the signal-differencing current-tunable phase shifter, is driven at a fixed reference frequency. Its corner is w0 = If / (8 C nf VT), so with If and C fixed its phase lag 2 atan(w / w0) tracks absolute temperature. Two continuous-time comparators square the filter's input and output through a chopper that exchanges their inputs and their channels in four states, and the phase_acc logic steps the chopper and counts the time between the comparators' edges on both edges of a 64 MHz clock. A reading law turns the lag into temperature after a one-point trim at 27 C. The sensor is specified to read within 2 C after that trim from a 3.0 V to 3.6 V supply over -40 C to 85 C. Its analog part draws about 15 uA, and the phase_acc logic about 0.9 mW on its 64 MHz clock.
 
 ```
  refp --> input_stage --a,b--+----------------> allpass_core --f,g--> coupler --+
