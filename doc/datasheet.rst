@@ -275,7 +275,7 @@ The specification's limit is 20 uA at every corner, and its budget is about 10 u
      - 3.70
      - 5.21
 
-The figures come from the supply bench (benches/supply.sp), extracted core, on the circuit of commit CIREF, run on 2026-12-27 at each corner by ``signoff sim signoff/padphasetemp.toml supply --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point, with the chopper held in its landed state. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The chopper draws only leakage between toggles, and its four toggles a window take about 0.04 pC each from vdd, 0.2 nA at one window a millisecond. The total agrees within 0.1 % with the top bench's idd_ua, averaged over a window in which the chopper toggles (12.93 uA at tt, 12.65 uA at slow_cold and 14.18 uA at fast_hot, run of commit 7bbbb0a).
+The figures come from the supply bench (benches/supply.sp), extracted core, on commit b398e57, run on 2026-12-27 at each corner by ``signoff sim signoff/padphasetemp.toml supply --samples 0``. It averages each probe over the sine's 5th to 8th periods, after a transient from the operating point, with the chopper held in its landed state. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C), with vddd at 1.2 V, 1.08 V and 1.32 V. The chopper draws only leakage between toggles, and its four toggles a window take about 0.04 pC each from vdd, 0.2 nA at one window a millisecond. The total agrees within 0.1 % with the top bench's idd_ua, averaged over a window in which the chopper toggles (12.93 uA at tt, 12.65 uA at slow_cold and 14.18 uA at fast_hot, run of commit 7bbbb0a).
 
 The total is 4.7 uA over the budget at tt and stays within the limit. Each comparator draws 4.47 uA against 1.5 uA, because its 1:1 output copies and first inverter carry more current for noise and speed. The input stage draws 1.80 uA against 1.0 uA, because of its follower and the follower's PMOS mirror. The core draws 3.0 uA (If and I1) against 4.0 uA, because its cascode gates sit on vdd and need no bias branch.
 

@@ -205,9 +205,9 @@ The model's chain noise deck held the input stage, core and couplers but not the
 1. The chopper's switches widened from 0.5 um to 2 um, so that a pair passes the common mode with 2.3 kohm to 5.1 kohm at the corners instead of 10 kohm to 22 kohm (chopper bench). The jitter fell to 9.20 ns and resolution to 0.205 C rms. The switches' capacitance on the coupler outputs loads the core's outputs through the couplers, and it moved fast_hot sample 8's error after trim from 1.89 C to 2.13 C, above the specification's 2 C. Whole-top transients of tt samples 2 and 16 also stopped with a timestep too small or found no operating point. It was left out.
 2. The comparator's output copies at 1:1 and 1 uA instead of 1:2, with one 150 kohm bar under each NMOS copy, 100 kohm over each PMOS and a 2.6 um square OTA capacitor (10.6 fF) that holds the first pole at 0.41 MHz at slow_cold. The comparators' own noise fell 31 % in power and resolution read 0.193 C rms. The delay spread over common mode rose to 0.426 ns at tt and, at the crossings that already miss comparator_cm_delay, from 0.680 ns to 0.754 ns at ss, -40 C, 3.6 V (comparator bench in the crossings configuration), more than a tenth worse than that listed miss, so it was left out.
 3. The same copies with 300 kohm under each NMOS load and copy, to halve their noise current. The OTA node lost its headroom at high common modes, and the delay spread read 1.40 ns at tt and 40 ns at ss, -40 C, 3.6 V. It was left out.
-4. The copies of try 2 with a 2.5 um square OTA capacitor (9.8 fF), which puts the first pole at 0.45 MHz at tt. The comparators' own noise falls by about 29 % in power, resolution reads 0.196 C rms at slow_cold, and the spread reads 0.417 ns at tt and 0.733 ns, 0.739 ns and 0.684 ns at the three crossings that miss (0.680, 0.674 and 0.633 ns before), within a tenth of them. Kept, with the 0.5 um switches. Each comparator draws 0.9 uA more, all from vddd.
+4. The copies of try 2 with a 2.5 um square OTA capacitor (9.8 fF), which puts the first pole at 0.45 MHz at tt. The comparators' own noise falls by about 29 % in power, resolution reads 0.198 C rms at slow_cold, 0.171 C rms at tt and 0.167 C rms at fast_hot, and the spread reads 0.417 ns at tt and 0.733 ns, 0.739 ns and 0.684 ns at the three crossings that miss (0.680, 0.674 and 0.633 ns before), within a tenth of them. Kept, with the 0.5 um switches. Each comparator draws 0.9 uA more, all from vddd.
 
 Operating points of the chain with the chopper
 ----------------------------------------------
 
-With the chopper in the model's chain deck, gmin and source stepping failed at some points of some mismatch samples, and ngspice fell back on its 10 us transient, which ended with the couplers still charging through their 5 Mohm bias resistors and gave a wrong point without an error line. With the 2 um switches of the try above, tt sample 7 read 40 C after trim at 27 C and 3.0 V. A .nodeset of the level shifters' outputs in the landed state mended the operating points of the small-signal sweep. With the 0.5 um switches the drive transient's own operating point at 27 C still fell back in tt sample 7 and read a core lag 0.31 deg too large, and going straight to gmin stepping (noopiter) there mended it, while the same option for every analysis made tt sample 20's trim point fall back. ngspice's transient fallback with 200 us, as the trim bench uses, landed that point in a wrong state too. The deck now sets the .nodeset, uses noopiter for the drive transients alone, and the model bench refuses any block run whose operating point falls back on the short transient.
+The chopper first went into the model's chain deck, so that its load on the couplers reached the small-signal points too. gmin and source stepping then failed at some points of some mismatch samples, and ngspice fell back on its 10 us transient, which ended with the couplers still charging through their 5 Mohm bias resistors and gave a wrong point without an error line: with the 2 um switches of the try above, tt sample 7 read 40 C after trim at 27 C and 3.0 V. A .nodeset of the level shifters' outputs in the landed state mended those points, but other ones then fell back (the drive transient of tt sample 7 at 27 C, read 0.31 deg too large), going straight to gmin stepping (noopiter) moved the failure to tt sample 20, ngspice's 200 us transient fallback as the trim bench uses it landed that sample's trim point in a wrong state, and fast_hot samples 9 and 11 found no operating point at all. Where the points converged they also moved within the solver's tolerance: fast_hot sample 8's core phase at 27 C and 3.6 V moved by 0.046 deg with the .nodeset, and its error after trim from 1.89 C to 2.16 C. The chain deck therefore keeps the landed circuit without the chopper, and the noise runs have a deck of their own with the chopper after the chain in the top's order, which runs only at the noise temperatures. In the first clean-clone CI run of that deck, tt sample 4 fell back at 27 C with the .nodeset and converged without it. The model bench now runs the noise deck on up to four solver paths in turn, with and without the .nodeset, each with ngspice's default start and with noopiter, and refuses any block run whose operating point falls back on the short transient.

@@ -24,6 +24,18 @@ TRANSIENT_OP = re.compile(r"Transient op started")
 LONG_FALLBACK = re.compile(r"^optran 0 1 1 \S+ 200u 0$", re.MULTILINE)
 
 
+# the chain noise run's solver paths, tried in turn: the chopper makes gmin and source stepping fail
+# in some mismatch samples, and a .nodeset of the level shifters' landed state or going straight to
+# gmin stepping mends some of them and not others
+LANDED_START = ".nodeset v(xchop.pol_hv)=0 v(xchop.chan_hv)=0 v(xchop.pol_hv_n)=3.3 v(xchop.chan_hv_n)=3.3"
+NOISE_SOLVER_PATHS = (
+    (LANDED_START, ""),
+    ("", ""),
+    (LANDED_START, "option noopiter"),
+    ("", "option noopiter"),
+)
+
+
 class BlockRunError(RuntimeError):
     pass
 
@@ -194,9 +206,18 @@ class BlockRuns:
         """Noise at the core's input and at both comparator inputs behind the chopper, and the
         transfers between them, on the chain's circuit in the top's order, so that a mismatch
         sample's devices draw as in the chain run."""
-        self.run("chain_noise", "chain_noise.sp", {
-            "NOISE_TEMPS": " ".join(f"{t:g}" for t in temps), "NOISE_VDD": f"{vdd:g}",
-        })
+        faults = []
+        for attempt, (start, path) in enumerate(NOISE_SOLVER_PATHS, 1):
+            try:
+                self.run(f"chain_noise_{attempt}", "chain_noise.sp", {
+                    "NOISE_TEMPS": " ".join(f"{t:g}" for t in temps), "NOISE_VDD": f"{vdd:g}",
+                    "START": start, "OP_PATH": path,
+                })
+                break
+            except BlockRunError as fault:
+                faults.append(str(fault))
+        else:
+            raise BlockRunError(f"the chain noise run found no operating point on any path: {faults}")
         noise = {}
         for t_c in temps:
             noise[t_c] = {channel: read_columns(self.folder / f"noise_{channel}_{t_c:g}", 1)

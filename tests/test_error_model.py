@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 
 from model import error_model as em
 from model.bench import noise_temps, worst_point
-from model.blocks import BlockRunError, parse_chain, parse_delays, read_columns, settled
+from model.blocks import NOISE_SOLVER_PATHS, BlockRunError, BlockRuns, parse_chain, parse_delays, read_columns, settled
 from model.reading_law import ideal_lag_deg
 
 CASES = Path(__file__).with_name("cases") / "model"
@@ -294,6 +295,43 @@ class Inputs(unittest.TestCase):
                                   capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0, module)
             self.assertNotIn(" = ", done.stdout)
+
+
+class NoiseSolverPaths(unittest.TestCase):
+    """The chain noise run takes the first solver path whose operating points hold."""
+
+    class Runs(BlockRuns):
+        def __init__(self, folder, good):
+            (Path(folder) / "header.spice").write_text("* header\n")
+            (Path(folder) / "cells.spice").write_text("* cells\n")
+            super().__init__(folder, Path(folder) / "header.spice", Path(folder) / "cells.spice")
+            self.good = good
+            self.paths = []
+
+        def run(self, name, template, values):
+            self.paths.append((values["START"], values["OP_PATH"]))
+            if len(self.paths) not in self.good:
+                raise BlockRunError(f"{name}: an operating point fell back on a transient")
+            freq = np.logspace(3, 8, 101)
+            for channel in ("ab", "ref", "sig"):
+                np.savetxt(self.folder / f"noise_{channel}_27", np.column_stack([freq, np.full_like(freq, 1e-8)]))
+            ones = np.ones_like(freq)
+            np.savetxt(self.folder / "transfer_27", np.column_stack([freq, ones, freq, 0 * freq, freq, ones, freq, 0 * freq]))
+            return ""
+
+    def test_a_failed_path_is_run_again_on_the_next(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = self.Runs(folder, good={2})
+            noise = runs.chain_noise(3.3, temps=(27.0,))
+            self.assertEqual(runs.paths, list(NOISE_SOLVER_PATHS[:2]))
+            self.assertEqual(len(noise[27.0]["transfer"]), 5)
+
+    def test_no_path_that_holds_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            runs = self.Runs(folder, good=set())
+            with self.assertRaises(BlockRunError):
+                runs.chain_noise(3.3, temps=(27.0,))
+            self.assertEqual(len(runs.paths), len(NOISE_SOLVER_PATHS))
 
 
 class ComparatorTerm(unittest.TestCase):

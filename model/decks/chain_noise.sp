@@ -44,13 +44,13 @@ cwibuf ibuf 0 10f
 cwpol chop_pol 0 10f
 cwchan chop_chan 0 10f
 
-* operating points start from the level shifters' landed state, because with the chopper gmin and
-* source stepping can fail in a mismatch sample, and ngspice's 10 us transient fallback then leaves
-* the couplers unsettled without an error; the model bench refuses a run that falls back
-.nodeset v(xchop.pol_hv)=0 v(xchop.chan_hv)=0 v(xchop.pol_hv_n)=3.3 v(xchop.chan_hv_n)=3.3
+* the model bench refuses a run whose operating point falls back on ngspice's 10 us transient, which
+* leaves the couplers unsettled without an error, and runs the deck again on another solver path
+@START@
 
 .control
 set num_threads=1
+@OP_PATH@
 set noise_temps = ( @NOISE_TEMPS@ )
 
 * noise at the core's input, which reaches both comparators, and at each comparator's input, with
