@@ -45,8 +45,10 @@ set biases = ( 1 1 2 2 3 3 1 1 2 2 3 3 1 )
 set drives = ( 1 0 1 0 1 0 1 0 1 0 1 0 1 )
 
 * 1 us ramps run at 5 ns and 100 us ramps at 10 ns, because the input stage turning on near
-* vdd = 1.6 V stops the run with timestep too small at 10 ns (slow_cold) and 20 ns (tt)
-set steps = ( 5n 5n 5n 5n 5n 5n 10n 10n 10n 10n 10n 10n 5n )
+* vdd = 1.6 V stops the run with timestep too small at 10 ns (slow_cold) and 20 ns (tt); the
+* 100 us ramps without the reference current run at 5 ns too, because there the input stage's npns
+* at zero current stop the run near vdd = 1.95 V at slow_cold
+set steps = ( 5n 5n 5n 5n 5n 5n 10n 10n 10n 10n 5n 5n 5n )
 
 * a case ends once its peaks have passed and, where the reference current flows, the supply current
 * is within 1% of its settled value. With the reference current late (cases 9 and 10) vce rises to

@@ -300,13 +300,13 @@ A lag phi then gives the ideal temperature Ti as the positive root of nf(Ti) Ti 
      - Value
      - Source
    * - a
-     - 0.018806
+     - 0.019319
      - law fit, trim bench at tt, extracted core
    * - b
-     - 1.2295e-4 /K
+     - 1.2741e-4 /K
      - law fit, trim bench at tt, extracted core
 
-``make law-fit`` runs the trim bench at tt, extracted core, in its four chopping states at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-26, on the chopped circuit of commit 6bb8237 (whose trim bench placed its toggles 0.2 us after the signal wave's crossing; the later benches place them 0.4 us after it, clear of the comparator's own rise), the lags run from 76.84 deg at -40 C through 91.61 deg at 27 C to 101.89 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit.
+``make law-fit`` runs the trim bench at tt, extracted core, in its four chopping states at -40 C, -20 C, 0 C, 27 C, 50 C, 70 C and 85 C and fits a and b by least squares (model/law_constants.json). In the fit of 2026-12-27, on the circuit of commit b398e57, the lags run from 76.90 deg at -40 C through 91.65 deg at 27 C to 101.92 deg at 85 C. a and b are the same for every part and belong to the design. They must be fitted again after any change to the circuit.
 
 Trim
 ----
@@ -317,7 +317,7 @@ Each part is trimmed once, at 27 C and 3.3 V, with iref, the reference sine and 
 2. Run 16 measurements with a window of 180 periods, and discard any that ends with error asserted.
 3. Store the mean of the 16 lags, 180 x phase_count / period_count each, as phi_trim.
 
-phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.034 C rms at tt, 0.039 C rms at slow_cold and 0.033 C rms at fast_hot (model bench, run of commit 7bbbb0a), and trim_error carries three times that. In operation each reading is one window of 180 periods, read through the reading law with phi_trim, a and b.
+phi_trim is the only number stored for each part. It must be kept to 0.001 deg or finer, which is 0.006 C at the smallest slope, 0.16 deg/K near 85 C (law fit, see the reading law). The mean of 16 windows is taken because the noise of the trim reading reappears in every later reading. After the mean it moves later readings by up to 0.037 C rms at tt, 0.043 C rms at slow_cold and 0.036 C rms at fast_hot (model bench in the CI run of commit e0626f1), and trim_error carries three times that. In operation each reading is one window of 180 periods, read through the reading law with phi_trim, a and b.
 
 The part's temperature at the trim must be known. An error in it reappears in every reading, scaled by T / 300.15 K (from the reading law, model).
 
@@ -358,11 +358,11 @@ The lag at temperature T and supply V is the sum of four terms::
 
 phi_core is the core's small-signal lag at f_ref, and already holds w0(T) with If, C, nf(T) and the If mirror's error over temperature and supply. D is the drive lag, from the integration of the core's path 1, tau dw/dt = tanh(u) - tanh(w) with tanh(u) = X sin(wt), whose output is 2 w - u. X is the input stage's small-signal swing at the diode loads, 0.1 V |H_in(f_ref)| / (2 nf VT), scaled to the transient's large-signal swing, and s(T) scales D to the transient's own drive lag (see Design failures, drive lag in the error model). d_sig - d_ref is the comparators' share after chopping: the mean over the channel states of the delay at the signal channel's swing less the delay at the reference channel's, each delay the mean of a rising and a falling edge. A polarity exchange shows a comparator its pure sine half a period later, so the model's polarity states repeat its channel states, and the asymmetry of the real waves that the polarity exchange removes is not in the model. The supply moves this share by at most 0.025 ns (0.002 deg) at 27 C at any corner, so it is taken from the corner's supply at every supply. Each source harmonic k at h = -50 dBc moves the mean crossing of a channel by its level times sin of its phase there, and c_k is the difference between the reference channel and the signal channel, taken from the input stage's and core's gains at k f_ref. Even harmonics move the rising and falling crossings in opposite directions and drop out. The phase psi_k of each harmonic is the one that is worst at 85 C.
 
-A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, and the chain noise deck the same with the chopper after them, so their devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing. The landed model agrees with the transistor chain within 0.219 deg of lag and 0.332 C after trim over the 20 tt samples, and the two errors after trim correlate at +0.95 and +0.97 at -40 C and 85 C with rms differences of 0.08 C and 0.16 C (CI run of commit 0ab732b; doc/mismatch_samples.rst). The correlation of +0.28 and +0.22 seen before came mostly from the transistors' one-period measure.
+A mismatch sample of the model is not yet one part. The chain deck instantiates the analog top without its chopper and comparators, in the top's order, and the chain noise deck the same with the chopper after them, so their devices have the transistor chain's draws for the same seed, but the comparator, comparator-noise and mirror-noise decks hold subsets of the top and draw other devices. A version whose every deck instantiated the whole top, with the comparators' share taken from a short transient of the part, was built and run in CI (commit 7603cba): it agreed with the transistor chain within 0.053 deg for the nominal part at tt, but only within 0.90 deg in the 9 tt samples that ran before the run was stopped (1.55 C apart after trim, sample 17), it read above 2 C after trim in 7 of the 15 slow_cold samples that ran, and slow_cold sample 17 read 61 C from a wrong operating point. It was taken out (Design failures, one-part model), and the open list names what is missing. The model agrees with the transistor chain within 0.217 deg of lag and 0.247 C after trim over the 20 tt samples (CI run of commit e0626f1; doc/mismatch_samples.rst). The correlation of +0.28 and +0.22 seen before came mostly from the transistors' one-period measure.
 
 The error after trim is the reading less the temperature at each of the 21 points, with the trim reading taken at 27 C and 3.3 V. The stored trim reading is the mean of 16 windows, and its noise stays in every later reading, so the model adds three standard deviations of that noise, through the reading law, to the largest error. This is trim_error_c.
 
-The reading noise of one window of 180 periods, 164 of them counted (resolution_c_rms), is estimated from .noise and is not a transient noise simulation. The noise at the core's input reaches both comparators, the reference comparator through its coupler and the signal comparator a lag later through the all-pass, so it cancels near f_ref. What each comparator input carries beyond it, the core's, the couplers' and the chopper switches' own noise on that channel, and each comparator's own noise are independent. Each is carried to its comparator's OTA node by the first stage and divided by the signal's slope there, which is the first stage's gain at f_ref times the swing. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least. A mismatch sample runs the noise decks at 27 C alone, for the trim reading's noise in its error after trim, and the resolution rows judge the nominal part.
+The reading noise of one window of 180 periods, 164 of them counted (resolution_c_rms), is estimated from .noise and is not a transient noise simulation. The noise at the core's input reaches both comparators, the reference comparator through its coupler and the signal comparator a lag later through the all-pass, so it cancels near f_ref. What each comparator input carries beyond it, the core's, the couplers' and the chopper switches' own noise on that channel, and each comparator's own noise are independent. Each is carried to its comparator's OTA node by the first stage and divided by the signal's slope there, which is the first stage's gain at f_ref times the swing. Noise below f_ref moves the rising and falling crossings of a period in opposite directions and cancels in their mean. What is left is the edge jitter of the signal channel against the reference channel. The model then counts a 64 MHz clock on both edges against jittered edges over 2000 windows (fixed seed), at the clock ratio in use, and adds If's noise over the window, which moves the lag by sin(lag) times its relative size. The figure is the worst of -40 C, 27 C and 85 C at the corner's process and supply, divided by the local slope, so it falls at 85 C where the slope is least. A mismatch sample runs the noise decks at 27 C alone, for the trim reading's noise in its error after trim, and the resolution rows judge the nominal part. At 85 C the edge jitter is 7.50 ns at tt, 8.80 ns at slow_cold and 7.19 ns at fast_hot (model bench in the CI run of commit e0626f1). At slow_cold the comparators' own noise is 43 % of its power, and the input stage, core, couplers and chopper the rest.
 
 The model assumes the operating conditions above and prints what each input costs. The reading moves by 0.185 C, 0.122 C and 0.246 C for each 1 % of reference amplitude after the trim at tt, slow_cold and fast_hot. A relative change e of f_ref or iref after the trim moves the reading by about e T. Harmonics 2 to 9 of the source at -50 dBc, each at the phase that is worst at 85 C, are part of trim_error. The sum of their amplitudes after the trim at 85 C is 0.092 C at tt, 0.072 C at slow_cold and 0.124 C at fast_hot, most of it from the 3rd (0.047 C at tt, worst at a phase of 322 deg, against 0.046 C and 330 deg in the transistors' harmonic sweep, whose sum at 85 C is 0.108 C, doc/harmonics.rst). The clock ratio costs nothing at 354.618 and much near ratios of small integers (curves below). The figures are from the model bench's run of commit 7bbbb0a, except the harmonic sweep's, which was run before chopping.
 
@@ -380,7 +380,7 @@ The psr bench's vddd shift is the difference of two such points 0.24 V apart, an
 Results
 -------
 
-Each row holds at every corner except vddd_shift at slow_cold, which is open: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). The figures come from ``signoff sim`` runs on 2026-12-26 of the commits that the README's results table names for each row, and the core, layout-rule and comparator rows from the clean-clone CI run of commit 2fd5b16 on 2026-12-25, whose blocks chopping did not change. The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
+Each row holds at every corner: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives and HBT) and fast_hot (ff, 3.6 V, 85 C, best-case passives and HBT). model_agreement_mismatch, judged over the 20 tt samples, is open. The figures come from the clean-clone CI run of commit e0626f1 on 2026-12-27, except the startup figures at slow_cold, which combine that run's cases 1 to 10 with a rerun of cases 11 to 13 at the startup bench's present 5 ns steps (README, results). The model's figures at slow_cold and fast_hot cover the whole temperature range at that corner's process and supply.
 
 .. list-table::
    :header-rows: 1
@@ -394,33 +394,33 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - Bench, source
    * - function_typ (deg)
      - 88 to 92
-     - 91.68
+     - 91.59
      -
      -
      - top, extracted core
    * - function (deg)
      - at most 10
-     - 1.68
-     - 6.01
-     - 3.85
+     - 1.59
+     - 5.85
+     - 3.88
      - top, extracted core
    * - supply_current (uA)
      - at most 20
-     - 12.93
-     - 12.65
-     - 14.18
+     - 14.75
+     - 14.44
+     - 16.00
      - top, extracted core
    * - supply_shift (C/V)
      - at most 0.5
-     - 0.070
-     - 0.039
-     - 0.042
+     - 0.052
+     - 0.059
+     - 0.078
      - psr, extracted core
    * - vddd_shift (C/V, own)
      - at most 0.5
-     - 0.177
-     - 0.606 (open; 0.496 from 45-period transients)
-     - 0.245
+     - 0.335
+     - 0.465
+     - 0.314
      - psr, extracted core
    * - phase_slope (deg/K)
      - at least 0.15
@@ -430,9 +430,9 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - ac, extracted core
    * - gain_high, gain_low (dB)
      - within 1
-     - -0.005, -0.193
-     - -0.005, -0.294
-     - -0.008, -0.140
+     - -0.006, -0.193
+     - -0.006, -0.294
+     - -0.009, -0.140
      - ac, extracted core
    * - npn_vce, headroom (V)
      - at most 1.6, at least 0.25
@@ -442,33 +442,39 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - dc, extracted core
    * - landed_state_function (deg, own)
      - at most 10
-     - 1.65
-     - 5.88
-     - 3.86
+     - 1.66
+     - 5.90
+     - 3.85
      - dc, extracted core
    * - startup_vce (V)
      - at most 1.6
      - 1.29
-     - 1.26
+     - 1.24
      - 1.36
      - startup, extracted core
    * - trim_error (C), nominal and worst of 20 samples
      - at most 2
-     - 0.18, 0.63
-     - 1.35, 1.60
-     - 1.35, 1.93
+     - 0.13, 0.59
+     - 1.43, 1.65
+     - 1.31, 1.88
      - model
    * - resolution (C rms)
      - at most 0.2
-     - 0.160
-     - 0.183
-     - 0.156
+     - 0.171
+     - 0.198
+     - 0.167
+     - model, estimated from .noise
+   * - resolution_85c (C rms, own)
+     - at most 0.2
+     - 0.171
+     - 0.198
+     - 0.167
      - model, estimated from .noise
    * - model_agreement (deg)
      - at most 0.2
      - 0.198
-     - 0.185
-     - 0.181
+     - 0.184
+     - 0.189
      - agree, model against extracted core
    * - logic_bench, logic_reset
      - 0, 0
@@ -490,39 +496,39 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - core, extracted
    * - trim_error_transistors (C), with harmonics at -50 dBc
      - at most 2
-     - 0.04
-     - 1.26
-     - 1.22
+     - 0.05
+     - 1.28
+     - 1.20
      - trim, extracted core
    * - trim_error_mismatch (C), 20 samples
      - at most 2
-     - 0.49
+     - 0.47
      -
      -
      - model, transistor chain beside each sample, extracted core, one period a state
    * - model_agreement_mismatch (deg), 20 samples
      - at most 0.2
-     - 0.219 (open)
+     - 0.217 (open)
      -
      -
      - model against the transistor chain beside each sample
    * - trim_agreement_mismatch (C), 20 samples
      - at most 0.25
-     - 0.332 (open)
+     - 0.247
      -
      -
      - model against the transistor chain beside each sample
    * - trim_error_nominal (C, own)
      - at most 2
-     - 0.18
-     - 1.35
-     - 1.35
+     - 0.13
+     - 1.43
+     - 1.31
      - model
    * - harmonics_worst_phase (C)
      - at most 2
-     - 0.04
-     - 1.26
-     - 1.22
+     - 0.05
+     - 1.28
+     - 1.20
      - trim, extracted core
    * - if_output_resistance (Gohm)
      - at least 1.5
@@ -532,14 +538,14 @@ Each row holds at every corner except vddd_shift at slow_cold, which is open: tt
      - bias_mirrors, extracted
    * - comparator_cm_delay (ns)
      - at most 0.5
-     - 0.38
-     - 0.26
-     - 0.29
+     - 0.417
+     - 0.269
+     - 0.305
      - comparator, schematic
 
-The stretch goal of 1 C after trim is missed: 1.93 C for the model with mismatch at fast_hot, 1.26 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of an earlier, one-period measure (1.94 C and 1.72 C at worst); ``make mismatch-corners`` has not been run on the present benches. At tt the 20 transistor samples meet it, 0.49 C at worst (sample 8, doc/mismatch_samples.rst). The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reached 0.63 ns to 0.68 ns at three crossings of the ranges before chopping (doc/crossings.rst, not run again), which the open list keeps.
+The stretch goal of 1 C after trim is missed: 1.88 C for the model with mismatch at fast_hot (sample 8), 1.28 C for the chain's transistors at slow_cold, and at slow_cold and fast_hot in the transistor samples of an earlier, one-period measure (1.94 C and 1.72 C at worst); ``make mismatch-corners`` has not been run on the present benches. At tt the 20 transistor samples meet it, 0.47 C at worst (sample 14, doc/mismatch_samples.rst). The errors at slow_cold and fast_hot are the corners' own, about -1.0 C and +1.3 C at -40 C and 85 C at slow_cold, from the drive swing and If, and chopping does not reach them. comparator_cm_delay reads 0.733 ns, 0.739 ns and 0.684 ns at three crossings of the ranges (comparator bench in the crossings configuration), which the open list keeps.
 
-The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.26 C against 1.35 C at slow_cold and 1.22 C against 1.35 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not yet follow the transistors sample by sample, because its comparator and noise decks do not give each device the draw that the chain gives it: over the 20 tt samples it is within 0.219 deg and 0.332 C of the transistor chain, above the agreement rows' 0.2 deg and 0.25 C (open items).
+The trim bench's transient of the whole chain and the model agree on the error after trim at the nominal corners: 1.28 C against 1.43 C at slow_cold and 1.20 C against 1.31 C at fast_hot, the trim bench's figures with the source's harmonics and the model's including three standard deviations of the trim reading's noise and the whole temperature and supply range. The model does not yet follow the transistors' lag sample by sample, because its comparator and noise decks do not give each device the draw that the chain gives it: over the 20 tt samples it is within 0.217 deg of the transistor chain, above model_agreement_mismatch's 0.2 deg (open item), and within 0.247 C after trim, inside trim_agreement_mismatch's 0.25 C.
 
 Curves
 ------
