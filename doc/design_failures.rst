@@ -211,3 +211,8 @@ Operating points of the chain with the chopper
 ----------------------------------------------
 
 The chopper first went into the model's chain deck, so that its load on the couplers reached the small-signal points too. gmin and source stepping then failed at some points of some mismatch samples, and ngspice fell back on its 10 us transient, which ended with the couplers still charging through their 5 Mohm bias resistors and gave a wrong point without an error line: with the 2 um switches of the try above, tt sample 7 read 40 C after trim at 27 C and 3.0 V. A .nodeset of the level shifters' outputs in the landed state mended those points, but other ones then fell back (the drive transient of tt sample 7 at 27 C, read 0.31 deg too large), going straight to gmin stepping (noopiter) moved the failure to tt sample 20, ngspice's 200 us transient fallback as the trim bench uses it landed that sample's trim point in a wrong state, and fast_hot samples 9 and 11 found no operating point at all. Where the points converged they also moved within the solver's tolerance: fast_hot sample 8's core phase at 27 C and 3.6 V moved by 0.046 deg with the .nodeset, and its error after trim from 1.89 C to 2.16 C. The chain deck therefore keeps the landed circuit without the chopper, and the noise runs have a deck of their own with the chopper after the chain in the top's order, which runs only at the noise temperatures. In the first clean-clone CI run of that deck, tt sample 4 fell back at 27 C with the .nodeset and converged without it. The model bench now runs the noise deck on up to four solver paths in turn, with and without the .nodeset, each with ngspice's default start and with noopiter, and refuses any block run whose operating point falls back on the short transient.
+
+Startup bench without the reference current at slow_cold
+--------------------------------------------------------
+
+With the comparators' 1:1 output copies, the startup bench's case 11 (100 us supply ramp, no reference current, sine present) stopped at slow_cold with a timestep too small at an input-pair npn, at 65 us, near vdd = 1.95 V, in the clean-clone CI run of commit e0626f1; case 12 stopped there too in a rerun. The input stage's npns carry no current in those cases, and at -40 C the kit's HBT model stalls at 10 ns steps. At 5 ns both cases run, with 0.744 V and 0.745 V of largest collector-emitter voltage at slow_cold, 0.635 V and 0.637 V at tt and 0.537 V at fast_hot, so the bench runs them at 5 ns.
