@@ -216,3 +216,8 @@ Startup bench without the reference current at slow_cold
 --------------------------------------------------------
 
 With the comparators' 1:1 output copies, the startup bench's case 11 (100 us supply ramp, no reference current, sine present) stopped at slow_cold with a timestep too small at an input-pair npn, at 65 us, near vdd = 1.95 V, in the clean-clone CI run of commit e0626f1; case 12 stopped there too in a rerun. The input stage's npns carry no current in those cases, and at -40 C the kit's HBT model stalls at 10 ns steps. At 5 ns both cases run, with 0.744 V and 0.745 V of largest collector-emitter voltage at slow_cold, 0.635 V and 0.637 V at tt and 0.537 V at fast_hot, so the bench runs them at 5 ns.
+
+Coupler fault's transient at fast_hot
+-------------------------------------
+
+In the clean-clone CI run of commit e0626f1 the planted fault signal_coupler_bypassed read 4.95 deg at tt and 3.66 deg at slow_cold on model_agreement, but its transistor transient at fast_hot stopped at 105 us with a timestep too small at an input-pair npn, so the fault did not count as caught. The agree bench and the transistor chain beside the model's samples now run a transient that stops at 10 ns steps once more at 5 ns; a transient that runs at 10 ns is unchanged.

@@ -53,6 +53,18 @@ def transient_deck(header, netlist, options, trim_point=False, settings=None):
     return text
 
 
+def run_transient(runs, deck):
+    """The transistor transient, run again at 5 ns steps where it stops at 10 ns, as the input stage's
+    npns can with a timestep too small (fast_hot with the signal coupler bypassed)."""
+    try:
+        return runs.run_text("trim", deck)
+    except BlockRunError:
+        finer = deck.replace("tran 10n $t_long", "tran 5n $t_long")
+        if finer == deck:
+            raise
+        return runs.run_text("trim_5ns", finer)
+
+
 def trim_agreement(model, figures, correction):
     """Errors after the trim at 27 C and 3.3 V at both ends, model and transistors, from the transient's
     figures, which must hold the trim point."""
@@ -105,7 +117,7 @@ def main():
         delay = runs.comparators(points, keys)
         model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)
 
-        log = runs.run_text("trim", transient_deck(header, netlist, runs.options, trim_point=asked))
+        log = run_transient(runs, transient_deck(header, netlist, runs.options, trim_point=asked))
         figures = read_figures(log)
         transient = {name: run for name, run in trim_runs(figures).items() if name != "trim"}
         differences = compare(model, transient, corner_vdd)

@@ -9,7 +9,7 @@ import numpy as np
 
 from model import error_model as em
 from model.blocks import END_TEMPS, TEMPS, BlockRunError, BlockRuns
-from model.agree import compare, transient_deck, trim_agreement
+from model.agree import compare, run_transient, transient_deck, trim_agreement
 from model.reading_law import ReadingLaw, load_correction
 from model.trim import read_figures, runs as trim_runs
 
@@ -64,7 +64,7 @@ def transistor_chain(runs, header, netlist, points, delay, drive, correction, co
     after the trim at 27 C and 3.3 V, through the agree bench's transient."""
     model = em.ChainModel(points, delay, drive, harmonic_level_db=-200)
     off_trim = abs(corner_vdd - em.TRIM_POINT[1]) > 1e-6
-    log = runs.run_text("trim", transient_deck(header, netlist, runs.options, trim_point=off_trim))
+    log = run_transient(runs, transient_deck(header, netlist, runs.options, trim_point=off_trim))
     chain_figures = read_figures(log)
     chain = {name: run for name, run in trim_runs(chain_figures).items() if name != "trim"}
     differences = compare(model, chain, corner_vdd)

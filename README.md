@@ -75,7 +75,7 @@ The project needs the IHP SG13G2 PDK in $PDK_ROOT, xschem, Magic, KLayout with i
 | `make model-records` | runs the model at tt in 5 C steps and writes doc/model_records.rst with the error over temperature, the noise against window length and the clock-ratio sweep | 2 minutes |
 | `make mismatch-corners` | runs the model bench with the transistor chain beside 20 mismatch samples at slow_cold and fast_hot, and writes doc/mismatch_samples.rst with CI's tt samples | not run on these benches; 40 model runs with the transistor chain, each about 4 processor-minutes at tt |
 | `make crossings` | runs the benches at the crossings of the ranges and writes doc/crossings.rst; it exits 1 while a row misses there | 25 minutes, timed before every deck ran on one ngspice thread |
-| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml, at most four simulations at once | (measured below, open item), against the aim of 150 processor-minutes (open item); most of it in the model bench, the trim and psr benches and the transistor chain beside the 20 tt samples |
+| `make test` | what CI runs: prints the open list, runs the unit tests and `signoff run` on signoff/apcore.toml and signoff/padphasetemp.toml, at most four simulations at once | 90 minutes and 314 processor-minutes (user plus system) for the whole of `.ci/run` on a clean clone of commit e0626f1, with other simulations of the same session beside it for part of that time, against 195 for the previous landed run and the aim of 150 (open item); most of it in the model bench, the trim and psr benches and the transistor chain beside the 20 tt samples |
 | `make datasheet-plots` | draws doc/lag_temperature.png and doc/trim_error.png from the run folders that `make test` leaves | seconds |
 | `.ci/run` | installs what it needs, then `make test` | |
 
