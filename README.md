@@ -54,7 +54,7 @@ Every row of the specification's limits and the project's own rows (own), with i
 | if_output_resistance (own) | at least 1.5 Gohm | 7.5 Gohm | 4.1 Gohm (fast_hot) | bias_mirrors | extracted | met |
 | comparator_cm_delay (own) | at most 0.5 ns | 0.417 ns | 0.417 ns (tt); 0.684 ns to 0.739 ns at three crossings | comparator | schematic | met at the corners, open at the crossings |
 
-Five planted faults run in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (model_agreement) and layout_quad_unit (apcore's LVS). In the clean-clone CI run of commit e0626f1 four were caught, and signal_coupler_bypassed read 4.95 deg at tt and 3.66 deg at slow_cold but its transient at fast_hot stopped with a timestep too small, so it did not count. That transient now runs again at 5 ns, which has not been through CI. The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make mismatch-corners`` runs the model bench with the transistor chain beside 20 samples at slow_cold and fast_hot and writes their table beside CI's tt samples (doc/mismatch_samples.rst).
+Five planted faults run in CI: swapped_signal_comparator (landed_state_function), falling_sample_first_stage and toggle_after_reference_rise (logic_bench), signal_coupler_bypassed (model_agreement) and layout_quad_unit (apcore's LVS). In the clean-clone CI run of commit e0626f1 four were caught, and signal_coupler_bypassed read 4.95 deg at tt and 3.66 deg at slow_cold but its transient at fast_hot stopped with a timestep too small, so it did not count. That transient now runs again at 5 ns, and an ngspice rerun of its fast_hot deck at 5 ns ran through all three temperatures; the whole fault has not been through CI since. The harmonic row and trim_error_transistors share one run of the trim bench with the source's harmonics at -50 dBc at the phases of the harmonic sweep, which was run before chopping (doc/harmonics.rst); that sweep and the crossings record (doc/crossings.rst) were not run again on the chopped circuit. ``make mismatch-corners`` runs the model bench with the transistor chain beside 20 samples at slow_cold and fast_hot and writes their table beside CI's tt samples (doc/mismatch_samples.rst).
 
 The trim and psr benches place each chopping toggle where phase_acc places it, 33 ns after the lagging comparator's rise, and read periods 8 and 9 of each state, which stand for a reading's 41 counted periods within 0.005 deg in the four cases checked against transients of 45 periods a state (datasheet, reading the lag on the transistors). The agree bench and the transistor chain beside the model's tt samples read one period a state after phase_acc's blanking, within about 0.02 deg of a reading. The model's mismatch samples are not yet one part with the transistor chain's, and model_agreement_mismatch, which compares their lags sample by sample, is open (signoff/pending).
 
