@@ -21,7 +21,6 @@ CHOP_STATES = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 TRANSIENT_OP = re.compile(r"Transient op started")
-LONG_FALLBACK = re.compile(r"^optran 0 1 1 \S+ 200u 0$", re.MULTILINE)
 
 
 # the chain noise run's solver paths, tried in turn: the chopper makes gmin and source stepping fail
@@ -127,11 +126,10 @@ def read_columns(path, columns):
     return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
 
 
-def settled(name, log, deck=""):
-    """A block deck's log, refused where an operating point fell back on ngspice's default transient,
-    which ends before the couplers' 10 us time constants settle and leaves a wrong point without an
-    error. A deck that sets its own, longer fallback with optran passes."""
-    if TRANSIENT_OP.search(log) and not LONG_FALLBACK.search(deck):
+def settled(name, log):
+    """A block deck's log, refused where an operating point fell back on ngspice's transient, which
+    ends before the couplers' 10 us time constants settle and leaves a wrong point without an error."""
+    if TRANSIENT_OP.search(log):
         raise BlockRunError(f"{name}: an operating point fell back on a transient")
     return log
 
@@ -173,7 +171,7 @@ class BlockRuns:
             text = text.replace(f"@{key}@", str(value))
         if re.search(r"@[A-Z_]+@", text):
             raise BlockRunError(f"{name}: a setting of {template} was left open")
-        return settled(name, self.run_text(name, text), text)
+        return settled(name, self.run_text(name, text))
 
     def run_text(self, name, text):
         deck = self.folder / f"{name}.sp"

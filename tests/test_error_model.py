@@ -278,9 +278,6 @@ class Inputs(unittest.TestCase):
             settled("chain", log)
         clean = "point = 3 27\nNote: Dynamic gmin stepping completed\n"
         self.assertEqual(settled("chain", clean), clean)
-        self.assertEqual(settled("chain", log, ".control\noptran 0 1 1 100n 200u 0\n"), log)
-        with self.assertRaises(BlockRunError):
-            settled("chain", log, ".control\noptran 0 1 1 10n 10u 0\n")
 
     def test_missing_and_short_spectra_fail(self):
         with self.assertRaises(BlockRunError):
